@@ -1,0 +1,67 @@
+# dactrimopamp build and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/dactrimopamp.toml
+VVP := build/rtl/trim_search_cosim.vvp
+RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
+
+.PHONY: all netlists rtl calibration test signoff pending late-ibias cell-benches clean
+
+all: netlists rtl
+
+# schematics
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# search logic for d_cosim
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# main job: one calibration transient at typical, no mismatch
+calibration: all
+	signoff sim $(CONFIG) calibration --corner tt --samples 0
+
+# the calibration with ibias 20 us after en, once at typical
+late-ibias: all
+	signoff sim $(CONFIG) calibration_late_ibias --corner tt --samples 0
+
+# every configuration, then what is still open
+test: all
+	@set -e; for c in $(CONFIGS); do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# cell-level decks, outside sign-off
+cell-benches: all
+	@set -e; for d in benches/cells/*.sp; do \
+	  n=$$(basename $$d .sp); mkdir -p build/cells/$$n; \
+	  sed 's|\$$ROOT|$(CURDIR)|g' $$d > build/cells/$$n/$$n.sp; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cells/$$n/; \
+	  echo "== $$n"; (cd build/cells/$$n && ngspice -b $$n.sp > $$n.log 2>&1) || { tail -20 build/cells/$$n/$$n.log; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ *= ' build/cells/$$n/$$n.log || true; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,98 @@
+* openloop: gain and unity-gain frequency over the input common mode, full load
+.include $ROOT/spice/opamp.spice
+.include $ROOT/spice/dactrimopamp.spice
+
+* supplies and reference
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vmid mid 0 {vdd/2}
+iref avdd ibias 1u
+rref avdd ibias 100meg
+
+* logic outputs in run, held at dvdd levels; the code is set below
+vcal cal_l 0 0
+vrst rst_l 0 0
+vc6 code_l6 0 {dvdd}
+vc5 code_l5 0 0
+vc4 code_l4 0 0
+vc3 code_l3 0 0
+vc2 code_l2 0 0
+vc1 code_l1 0 0
+vc0 code_l0 0 0
+
+* input at the common mode plus the AC drive; a DC servo on inn holds out at mid-supply
+vcm cm 0 {vdd/2}
+vac inp cm dc 0 ac 1
+xdut avdd dvdd 0 inp inn out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
++ cmp bias_ok_l dactrimopamp_analog
+rload out mid 10k
+cload out mid 100p
+rservo out outlp 1meg
+cservo outlp 0 1
+eservo inn cm outlp mid 1
+
+.control
+set num_threads=1
+let ugf_low = 1e12
+let ugf_high = 0
+let ugf_mid = 0
+let gain_mid = 0
+let gain_low = 1e3
+let gdc = 0
+let ugf = 0
+let supply = 0
+let logic = 0
+let vcommon = 0
+let point = 0
+let bit = 0
+
+op
+let supply = v(avdd)
+let logic = v(dvdd)
+
+* codes 64, 0 and 127; common mode from avss to avdd in twelve steps
+foreach code 64 0 127
+  let bit = 64
+  foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
+    let level = 0
+    if floor($code/bit) % 2 = 1
+      let level = logic
+    end
+    alter $source dc = $&level
+    let bit = bit/2
+  end
+  let point = 0
+  while point <= 12
+    let vcommon = supply*point/12
+    alter vcm dc = $&vcommon
+    ac dec 20 1 100meg
+    meas ac gdc find vdb(out) at=1
+    meas ac ugf when vdb(out)=0
+    echo "ugf_at_code_$code" = $&ugf "cm" $&vcommon "gain" $&gdc
+    if ugf > ugf_high
+      let ugf_high = ugf
+    end
+    if ugf < ugf_low
+      let ugf_low = ugf
+    end
+    if gdc < gain_low
+      let gain_low = gdc
+    end
+    if $code = 64
+      if point = 6
+        let ugf_mid = ugf
+        let gain_mid = gdc
+      end
+    end
+    let point = point + 1
+  end
+end
+
+let ratio = ugf_high/ugf_low
+let ugf_mhz = ugf_mid/1e6
+echo "ugf_ratio = $&ratio"
+echo "ugf_mhz = $&ugf_mhz"
+echo "gain_db = $&gain_mid"
+echo "gain_min_db = $&gain_low"
+.endc
+.end

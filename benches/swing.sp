@@ -1,0 +1,31 @@
+* swing: output against each rail with the inputs overdriven, 10 kOhm to mid-supply
+.include $ROOT/spice/opamp.spice
+.include $ROOT/spice/dactrimopamp.spice
+.include $ROOT/benches/run_mode.inc
+
+* open loop, 100 mV of differential drive around mid-supply through 1 kOhm
+vinp inp_s 0 {vdd/2+0.1}
+rinp inp_s inp 1k
+vinn inn_s 0 {vdd/2}
+rinn inn_s inn 1k
+xdut avdd dvdd 0 inp inn out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
++ cmp bias_ok_l dactrimopamp_analog
+rload out mid 10k
+cload out mid 100p
+
+.control
+set num_threads=1
+let high = 0
+let low = 0
+op
+let high = (v(avdd) - v(out))*1000
+let half = v(avdd)/2
+let above = half + 0.1
+alter vinp dc = $&half
+alter vinn dc = $&above
+op
+let low = v(out)*1000
+echo "headroom_high_mv = $&high"
+echo "headroom_low_mv = $&low"
+.endc
+.end
