@@ -11,10 +11,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/dactrimopamp.toml
 VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
+JOBS ?= $(shell nproc)
 
-.PHONY: all netlists rtl calibration test signoff pending late-ibias cell-benches clean
+.PHONY: all setup netlists rtl calibration test pending review late-ibias cell-benches clean
 
-all: netlists rtl
+all: setup netlists rtl
+
+setup:
+	@bash scripts/setup.sh
 
 # schematics
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
@@ -37,15 +41,20 @@ $(VVP): $(RTL)
 calibration: all
 	signoff sim $(CONFIG) calibration --corner tt --samples 0
 
-# the calibration with ibias 20 us after en, once at typical
+# design-review runs, once at typical: one DAC step against gm1 and the unit
+# current, and the calibration with ibias 20 us after en
+review: all
+	signoff sim $(CONFIG) dac_review --corner tt --samples 0
+	$(MAKE) --no-print-directory late-ibias
+
 late-ibias: all
-	signoff sim $(CONFIG) calibration_late_ibias --corner tt --samples 0
+	signoff sim $(CONFIG) calibration --corner tt --samples 0 --at ibias_delay=20u
 
 # every configuration, then what is still open
 test: all
 	@set -e; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; \
+	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); \
 	done
 	@$(MAKE) --no-print-directory pending
 
@@ -58,6 +67,7 @@ cell-benches: all
 	@set -e; for d in benches/cells/*.sp; do \
 	  n=$$(basename $$d .sp); mkdir -p build/cells/$$n; \
 	  sed 's|\$$ROOT|$(CURDIR)|g' $$d > build/cells/$$n/$$n.sp; \
+	  sed 's|\$$ROOT|$(CURDIR)|g' spice/trim_search.spice > build/cells/$$n/trim_search.spice; \
 	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/cells/$$n/; \
 	  echo "== $$n"; (cd build/cells/$$n && ngspice -b $$n.sp > $$n.log 2>&1) || { tail -20 build/cells/$$n/$$n.log; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ *= ' build/cells/$$n/$$n.log || true; \

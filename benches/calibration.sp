@@ -5,13 +5,15 @@
 
 .param ten=2u
 .param tedge=10n
+* delay of the reference after en (0 here; 20u for the late-reference case)
+.param ibias_delay=0
 
 * supplies and reference
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vmid mid 0 {vdd/2}
 * 1 uA reference from the microcontroller's bias block, 100 MOhm output resistance
-iref avdd ibias pwl(0 0 {ten} 0 {ten+tedge} 1u)
+iref avdd ibias pwl(0 0 {ten+ibias_delay} 0 {ten+ibias_delay+tedge} 1u)
 rref avdd ibias 100meg
 
 * clock and enable through 1 kOhm drivers with 1 ns edges

@@ -1,4 +1,4 @@
-* psrr: DC rejection of avdd at the unity-gain buffer's output
+* psrr: rejection of avdd at the unity-gain buffer's output, at 0.1 Hz
 .include $ROOT/spice/opamp.spice
 .include $ROOT/spice/dactrimopamp.spice
 .include $ROOT/benches/run_mode.inc
@@ -13,20 +13,14 @@ cload out mid 100p
 
 .control
 set num_threads=1
-let upper = 0
-let lower = 0
-op
-let base = v(avdd)
-let up = base + 0.05
-let down = base - 0.05
-alter vavdd dc = $&up
-op
-let upper = v(out)
-alter vavdd dc = $&down
-op
-let lower = v(out)
-let moved = abs(upper - lower)
-let psrr = db(0.1/moved)
-echo "psrr_db = $&psrr"
+* small-signal from avdd; a DC difference would sit below the solver's tolerance
+alter vavdd ac = 1
+let gain = 1000
+ac dec 10 0.1 10
+meas ac gain find vdb(out) at=0.1
+if gain < 999
+  let psrr = -gain
+  echo "psrr_db = $&psrr"
+end
 .endc
 .end

@@ -46,7 +46,6 @@ let low_rail = 0
 let high_rail = 0
 let rail = 0
 let step = 0
-let index = 0
 let delta = 0
 let span_low = 0
 let span_high = 0
@@ -54,6 +53,9 @@ let span = 0
 let untrimmed = 0
 let residual_steps = 0
 let half = 0
+let offset = vector(128)
+let increment = 0
+let decrement = 0
 
 * search: the trial bit stays while the offset seen in cal is still positive
 alter vcalflag dc = 1
@@ -77,30 +79,35 @@ let residual = abs(v(inn) - v(cm))*1000
 let supply = v(avdd)
 
 * offsets at the two rails, same code
-alter vcm dc = 0
-op
-let low_rail = abs(v(inn) - v(cm))*1000
-alter vcm dc = $&supply
-op
-let high_rail = abs(v(inn) - v(cm))*1000
+* Each rail is reached by a sweep from mid-supply, because an operating point
+* taken cold at a rail does not converge.
+let half = supply/2
+let increment = half/30
+let decrement = -half/30
+dc vcm $&half 0 $&decrement
+let low_rail = abs(v(inn)[30] - v(cm)[30])*1000
+dc vcm $&half $&supply $&increment
+let high_rail = abs(v(inn)[30] - v(cm)[30])*1000
 let rail = low_rail
 if high_rail > low_rail
   let rail = high_rail
 end
 
-* every code, run mode, mid-supply
-let half = supply/2
+* DAC steps, run mode, mid-supply
+* A binary DAC's step from c to c+1 depends only on the lowest zero bit of c, as
+* long as the summing nodes hold still, which the servo sees to. So each of the
+* seven carries is measured where it first occurs (2^k - 1 to 2^k).
 alter vcm dc = $&half
-dc vcode 0 127 1
-let offset = (v(inn) - v(cm))*1000
-let step = 0
-let index = 0
-while index < 127
-  let delta = abs(offset[index+1] - offset[index])
+foreach number 0 1 2 3 4 7 8 15 16 31 32 63 64 127
+  alter vcode dc = $number
+  op
+  let offset[$number] = (v(inn) - v(cm))*1000
+end
+foreach low 0 1 3 7 15 31 63
+  let delta = abs(offset[$low + 1] - offset[$low])
   if delta > step
     let step = delta
   end
-  let index = index + 1
 end
 let span_low = abs(offset[0] - offset[64])
 let span_high = abs(offset[127] - offset[64])

@@ -94,7 +94,7 @@ N 520 -100 520 270 {lab=vcn}
 C {lab_pin.sym} 520 -100 0 1 {name=l14 sig_type=std_logic lab=vcn}
 T {cascode} 630 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=NB1
-l=2u
+l=2.3u
 w=2u
 ng=1
 m=1
@@ -105,22 +105,13 @@ C {lab_pin.sym} 980 300 0 0 {name=l15 sig_type=std_logic lab=ibias}
 N 1020 300 1020 330 {lab=vss}
 N 1020 330 1020 360 {lab=vss}
 C {lab_pin.sym} 1020 360 0 1 {name=l16 sig_type=std_logic lab=vss}
-N 1020 110 1020 190 {lab=nl1}
-N 1020 190 1020 270 {lab=nl1}
-C {lab_pin.sym} 1020 190 0 1 {name=l17 sig_type=std_logic lab=nl1}
-T {1 uA for the PMOS reference} 1130 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 80 0 0 {name=NB2
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 980 80 0 0 {name=l18 sig_type=std_logic lab=vcn}
-N 1020 80 1100 80 {lab=vss}
-C {lab_pin.sym} 1100 80 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {cascode} 1130 50 0 0 0.2 0.2 {}
+N 1020 110 1020 190 {lab=vbp}
+N 1020 190 1020 270 {lab=vbp}
+C {lab_pin.sym} 1020 190 0 1 {name=l17 sig_type=std_logic lab=vbp}
+T {1 uA for the PMOS reference; no cascode,
+so vbp does not wait for vcn; 0.3 um longer
+for its 2.4 V drain} 1130 270 0 0 0.2 0.2 {}
+N 1020 50 1020 110 {lab=vbp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -280 0 0 {name=PB2
 l=1u
 w=6u
@@ -164,22 +155,12 @@ C {lab_pin.sym} 1480 300 0 0 {name=l26 sig_type=std_logic lab=ibias}
 N 1520 300 1520 330 {lab=vss}
 N 1520 330 1520 360 {lab=vss}
 C {lab_pin.sym} 1520 360 0 1 {name=l27 sig_type=std_logic lab=vss}
-N 1520 110 1520 190 {lab=nc1}
-N 1520 190 1520 270 {lab=nc1}
-C {lab_pin.sym} 1520 190 0 1 {name=l28 sig_type=std_logic lab=nc1}
-T {1 uA for vcp} 1630 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 80 0 0 {name=NC2
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 80 0 0 {name=l29 sig_type=std_logic lab=vcn}
-N 1520 80 1600 80 {lab=vss}
-C {lab_pin.sym} 1600 80 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {cascode} 1630 50 0 0 0.2 0.2 {}
+N 1520 110 1520 190 {lab=vcp}
+N 1520 190 1520 270 {lab=vcp}
+C {lab_pin.sym} 1520 190 0 1 {name=l28 sig_type=std_logic lab=vcp}
+T {1 uA for vcp; no cascode,
+so vcp does not wait for vcn} 1630 270 0 0 0.2 0.2 {}
+N 1520 50 1520 110 {lab=vcp}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -500 0 0 {name=PC3
 l=7u
 w=1u

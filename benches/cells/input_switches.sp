@@ -1,7 +1,7 @@
 * input_switches on-resistance over the input range
 
 .lib cornerMOShv.lib mos_tt
-.include ../../build/xschem/input_switches.spice
+.include $ROOT/build/xschem/input_switches.spice
 
 .param vdd=3.3 dvdd=1.2
 

@@ -1,7 +1,7 @@
 * level_down threshold, delay and supply current
 
 .lib cornerMOShv.lib mos_tt
-.include ../../build/xschem/level_down.spice
+.include $ROOT/build/xschem/level_down.spice
 
 .param vdd=3.3 dvdd=1.2
 .param cload=20f

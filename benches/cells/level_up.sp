@@ -1,7 +1,7 @@
 * level_up delays and static current
 
 .lib cornerMOShv.lib mos_tt
-.include ../../build/xschem/level_up.spice
+.include $ROOT/build/xschem/level_up.spice
 
 .param vdd=3.3 dvdd=1.2
 .param cload=0.2p cwire=50f

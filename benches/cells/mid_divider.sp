@@ -2,7 +2,7 @@
 
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../../build/xschem/mid_divider.spice
+.include $ROOT/build/xschem/mid_divider.spice
 
 .param vdd=3.3 dvdd=1.2
 

@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Installs the Debian packages the build uses and checks the EDA tools of the machine.
+set -euo pipefail
+
+packages=()
+command -v make >/dev/null || packages+=(make)
+command -v python3 >/dev/null || packages+=(python3)
+command -v sed >/dev/null || packages+=(sed)
+if ((${#packages[@]})); then
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get update -q
+  apt-get install -y -q "${packages[@]}"
+fi
+
+# These come with the machine image, not from a registry.
+missing=0
+for tool in ngspice xschem iverilog vvp signoff; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "setup: $tool is not on PATH" >&2
+    missing=1
+  fi
+done
+kit="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"
+for file in "$kit/libs.tech/ngspice/models/cornerMOShv.lib" "$kit/libs.tech/xschem/xschemrc"; do
+  if [ ! -f "$file" ]; then
+    echo "setup: $file is missing" >&2
+    missing=1
+  fi
+done
+exit $missing
