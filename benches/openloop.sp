@@ -45,6 +45,7 @@ let logic = 0
 let vcommon = 0
 let point = 0
 let bit = 0
+let failed = 0
 
 op
 let supply = v(avdd)
@@ -66,33 +67,44 @@ foreach code 64 0 127
     let vcommon = supply*point/12
     alter vcm dc = $&vcommon
     ac dec 20 1 100meg
+    * sentinels in the new plot, so a failed measure cannot leave an old value
+    let gdc = -1000
+    let ugf = -1
     meas ac gdc find vdb(out) at=1
     meas ac ugf when vdb(out)=0
-    echo "ugf_at_code_$code" = $&ugf "cm" $&vcommon "gain" $&gdc
-    if ugf > ugf_high
-      let ugf_high = ugf
-    end
-    if ugf < ugf_low
-      let ugf_low = ugf
-    end
-    if gdc < gain_low
-      let gain_low = gdc
-    end
-    if $code = 64
-      if point = 6
-        let ugf_mid = ugf
-        let gain_mid = gdc
+    if ugf < 0
+      let failed = failed + 1
+    else
+      echo "ugf_at_code_$code" = $&ugf "cm" $&vcommon "gain" $&gdc
+      if ugf > ugf_high
+        let ugf_high = ugf
+      end
+      if ugf < ugf_low
+        let ugf_low = ugf
+      end
+      if gdc < gain_low
+        let gain_low = gdc
+      end
+      if $code = 64
+        if point = 6
+          let ugf_mid = ugf
+          let gain_mid = gdc
+        end
       end
     end
     let point = point + 1
   end
 end
 
-let ratio = ugf_high/ugf_low
-let ugf_mhz = ugf_mid/1e6
-echo "ugf_ratio = $&ratio"
-echo "ugf_mhz = $&ugf_mhz"
-echo "gain_db = $&gain_mid"
-echo "gain_min_db = $&gain_low"
+* A point whose operating point or crossing failed leaves the figures unprinted.
+echo "failed_points = $&failed"
+if failed = 0
+  let ratio = ugf_high/ugf_low
+  let ugf_mhz = ugf_mid/1e6
+  echo "ugf_ratio = $&ratio"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "gain_db = $&gain_mid"
+  echo "gain_min_db = $&gain_low"
+end
 .endc
 .end

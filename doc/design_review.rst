@@ -23,8 +23,8 @@ whole sign-off run that CI makes.
        gm1 = 100 uS, against the 0.35 mV limit.
      - high
      - Unit of 12.5 nA, so a step is 0.25 mV and the span ±15.9 mV.
-     - ``make review`` (dac_review, tt): step from code 63 to 64 0.264 mV,
-       gm1 96.9 uS, unit 12.85 nA, step x gm1 / unit 1.99. trim bench at tt
+     - ``make review`` (dac_review, tt): step from code 63 to 64 0.265 mV,
+       gm1 96.3 uS, unit 12.85 nA, step x gm1 / unit 1.99. trim bench at tt
        without mismatch: largest step 0.265 mV.
    * - 2
      - An always-on half-unit cell shifts trial and applied levels alike, so the
@@ -34,16 +34,17 @@ whole sign-off run that CI makes.
      - The half-unit cell is steered by cal: to the mirror side during the
        search, to the output side in run. Each threshold then lies 0.53 of a
        step below its applied level.
-     - trim bench, residual in steps on the first three tt samples of
-       ``signoff run``: see the table of results in the README. The logic bench
-       with a modelled offset and the noiseless model are not built yet.
+     - trim bench in ``signoff run``, tt samples 1 to 3: residuals of 0.12,
+       0.24 and 0.05 of a step. The logic bench with a modelled offset and the
+       noiseless model are not built yet.
    * - 3
      - level_down's first inverter sits at its threshold in run, because out
        rests at mid-supply. It would add about 100 uA to the quiescent current.
      - high
      - The comparator copy is powered only while cal is high, with its input
        node held high while off.
-     - quiescent bench at tt: level_down_na = 0.001 nA in run, iq 147.8 uA.
+     - quiescent bench at tt, without mismatch: level_down_na = 0.001 nA in
+       run, iq 146.2 uA.
    * - 4
      - If ibias arrives after en, the first decisions see an unbiased amplifier
        whose output rests at mid-supply, and the search can end two codes off
@@ -52,7 +53,7 @@ whole sign-off run that CI makes.
      - bias_ok from a mirrored ibias leg holds the settle slot.
      - ``make late-ibias`` (calibration, tt, ibias 20 us after en): ready
        149.5 us after en (131.5 us with ibias on time), code 64, residual
-       0.085 mV, settled in 150.4 us. The logic bench holding bias_ok low is not
+       0.083 mV, settled in 150.4 us. The logic bench holding bias_ok low is not
        built yet.
    * - 5
      - level_up is weakest at avdd 3.6 V, dvdd 1.08 V, ss, -40 C, where a
@@ -77,8 +78,8 @@ whole sign-off run that CI makes.
      - high
      - Folding sources of 30 uA, summing stage 60 uA.
      - openloop bench at tt, without mismatch, common mode 0 V and 3.3 V: code 0
-       0.857 and 0.877 MHz, code 64 0.857 and 0.882 MHz, code 127 0.857 and
-       0.886 MHz; ratio over all codes and 13 common modes 1.157. The run at slow
+       0.852 and 0.874 MHz, code 64 0.853 and 0.879 MHz, code 127 0.853 and
+       0.883 MHz; ratio over all codes and 13 common modes 1.162. The run at slow
        is part of ``signoff run``.
    * - 8
      - A unit current fixed by ibias cannot hold both DAC rows at the crossings:

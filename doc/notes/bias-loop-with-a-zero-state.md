@@ -16,3 +16,13 @@ The legs for vbp and vcp have no cascode now. They hang on the ibias mirror alon
 and vcn follows from them, so the only loop left goes through ibias, which forces
 current into it. Sample 2 then converged at every point (code 59, residual
 0.068 mV).
+
+## Side effect, and its fix
+Without its cascode the NMOS leg of the PMOS reference sits at 2.4 V instead of
+0.3 V and passed 15% more current, so every PMOS mirror did too. At the lower
+rail, where the branch under the class-AB control carries only 10 uA, that moved
+the unity-gain frequency from 0.86 MHz to 0.65 MHz (openloop bench, tt, no
+mismatch) and the ratio over the common mode to 1.57. The leg's NMOS is now
+2.3 um long instead of 2 um, which brings its current back to 1 uA at typical;
+the lower-rail figure came back to 0.85 MHz and the ratio to 1.16. This fix holds
+at typical only, and the corners still have to show it.

@@ -1,0 +1,104 @@
+# dactrimopamp
+
+dactrimopamp is a rail-to-rail operational amplifier peripheral for a microcontroller,
+built from the sg13_hv devices of IHP SG13G2 (avdd 3.0 to 3.6 V, dvdd 1.08 to 1.32 V,
+-40 to 125 C). Every time it is enabled it trims its own input offset, with no
+firmware: the input pins are disconnected, both inputs are shorted to an internal
+mid-supply divider, the Miller capacitors are opened, and the amplifier becomes a
+comparator for a 7-bit successive-approximation search in SystemVerilog. The search
+sets a current trim DAC at the amplifier's summing nodes, then the capacitors and
+the pins are restored and ready rises. The user wires the amplifier through its
+pins as a buffer, gain stage or integrator, driving up to 10 kOhm and 100 pF
+returned to mid-supply.
+
+```
+ inp ─S1─┐                ┌──────────────────── opamp ─────────────────────┐
+ inn ─S2─┼─ in_p, in_n ──►│ input_stage ─► summing_stage ─► output_stage ──┼──► out
+         │                │ N and P pairs    folded cascode   class AB      │
+ mid ◄─S3,S4              │ 1:3 switches     floating AB      Cm1, Cm2, Sm  │
+   │                      │        trim_dac ─► summing nodes                │
+ mid_divider              │        bias_network ◄── ibias (1 uA)            │
+                          └─────▲──────────────────────────────────┬────────┘
+                                │ cal, rst, code (avdd)             │ out, bias_ok
+                         level_up x9                          level_down x2
+                                │ (dvdd)                            │ cmp, bias_ok
+           en, clk ──► trim_search (RTL, d_cosim in ngspice) ◄──────┘ ──► ready, trim[6:0]
+```
+
+## Results
+
+Figures from `signoff run signoff/dactrimopamp.toml` (the run that CI makes), on the
+schematics with estimated wire loads; nothing is drawn yet. Mismatch rows use the
+sample counts shown, with fixed seeds. The source is signoff's spec/table.md of that
+run.
+
+RESULTS_TABLE
+
+The CPU time of one calibration transient at typical
+(`signoff sim signoff/dactrimopamp.toml calibration --corner tt --samples 0`) was
+1 min 12 s of user time on this 8-core machine.
+
+Open rows and parts not built yet are listed in [signoff/pending](signoff/pending),
+which CI prints after every run.
+
+## Ports
+
+| Port | Domain | Direction | Function |
+|---|---|---|---|
+| avdd | 3.0 to 3.6 V | supply | amplifier, switches, DAC, high side of the shifters |
+| dvdd | 1.08 to 1.32 V | supply | search logic, low side of the shifters |
+| vss | 0 V | ground | one ground for both domains |
+| inp, inn | 0 to avdd | input | amplifier inputs, through S1 and S2 |
+| out | 0 to avdd | output | amplifier output |
+| ibias | avdd | input | 1 uA reference, sourced into the pin |
+| clk | dvdd | input | 1 MHz clock |
+| en | dvdd | input | high starts a calibration; low holds the logic in reset |
+| ready | dvdd | output | high once the code is applied and the pins are connected |
+| trim[6:0] | dvdd | output | the trim code |
+
+## Operation
+
+With en low the logic is in reset: the pins are connected, the Miller capacitors
+are in place and the code is 64. When en rises, the logic waits for bias_ok (a
+mirrored leg of ibias), holds the amplifier as a comparator for 16 cycles, then
+decides one bit in each of seven 16-cycle slots. The first cycle of a slot ties
+both output-stage gates to their quiescent levels, and the synchronised comparator
+output at the end of the slot keeps or clears the trial bit. A half-unit DAC cell
+steered by cal puts each threshold half a step below the level that the code
+applies in run, so the search rounds to the nearest code. At 1 MHz ready rises
+131.5 us after en at typical, and the output has settled to 1 mV about 1 us later.
+
+| Slot | Cycles | cal | rst | code |
+|---|---|---|---|---|
+| settle | 16 after bias_ok | 1 | 1 | 1000000 |
+| decision, bit 6 down to 0 | 16 each | 1 | 1 in cycle 0 | trial bit set |
+| run | until en falls | 0 | 0 | final |
+
+## Using it
+
+The project needs the machine's `signoff` command, which is its sign-off: only a
+run whose last line reads SIGNOFF PASS is signed off. It also uses ngspice 45 with
+its d_cosim and Icarus bridge, Icarus Verilog, xschem and the IHP SG13G2 kit under
+PDK_ROOT. Both commands below do all the set-up on a fresh machine of this kind
+(`scripts/setup.sh` installs what Debian provides and checks the rest):
+
+```
+make calibration    # one calibration transient at typical: code, residual offset, settling
+make test           # signoff run on every configuration in signoff/, then the open items
+```
+
+Other targets: `make review` (one DAC step against gm1 and the unit current, and
+the calibration with ibias 20 us after en), `make late-ibias`, and
+`make cell-benches` (the short decks of the interface cells and the logic under
+d_cosim). Their results are recorded in doc/design_review.rst.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells, one schematic each |
+| spice/ | the opamp, the analog part and the whole IP, and the logic's d_cosim wrapper |
+| rtl/ | trim_search in SystemVerilog |
+| benches/ | one ngspice deck for each bench of the sign-off, and benches/cells/ for the cells |
+| signoff/ | the configuration, the locked rows and the pending list |
+| doc/ | design review table, and design failures with their fixes in doc/notes/ |
