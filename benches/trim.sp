@@ -8,21 +8,24 @@ vmid mid 0 {vdd/2}
 iref avdd ibias 1u
 rref avdd ibias 100meg
 
-* logic outputs at dvdd levels, from a code number and a cal flag
-vcode code_number 0 64
-vcalflag calflag 0 0
-bcal cal_l 0 v={dvdd}*v(calflag)
-bc6 code_l6 0 v={dvdd}*(floor(v(code_number)/64+1e-3)-2*floor(v(code_number)/128+1e-3))
-bc5 code_l5 0 v={dvdd}*(floor(v(code_number)/32+1e-3)-2*floor(v(code_number)/64+1e-3))
-bc4 code_l4 0 v={dvdd}*(floor(v(code_number)/16+1e-3)-2*floor(v(code_number)/32+1e-3))
-bc3 code_l3 0 v={dvdd}*(floor(v(code_number)/8+1e-3)-2*floor(v(code_number)/16+1e-3))
-bc2 code_l2 0 v={dvdd}*(floor(v(code_number)/4+1e-3)-2*floor(v(code_number)/8+1e-3))
-bc1 code_l1 0 v={dvdd}*(floor(v(code_number)/2+1e-3)-2*floor(v(code_number)/4+1e-3))
-bc0 code_l0 0 v={dvdd}*(floor(v(code_number)+1e-3)-2*floor(v(code_number)/2+1e-3))
+* logic outputs at dvdd levels, plain sources set from the control block
+* (cal high and code 64 to start). Plain sources, unlike behavioural ones, are
+* ramped with the supplies when ngspice steps its sources.
+vcal cal_l 0 {dvdd}
+vc6 code_l6 0 {dvdd}
+vc5 code_l5 0 0
+vc4 code_l4 0 0
+vc3 code_l3 0 0
+vc2 code_l2 0 0
+vc1 code_l1 0 0
+vc0 code_l0 0 0
 
 * amplifier with its full load; a DC servo holds out at mid-supply
 * The servo drives in_n, so the offset reads v(inn) - v(cm).
-vcm cm 0 {vdd/2}
+* The common mode follows a sweep variable s: mid-supply at s = 0, avss at
+* s = 1 and avdd at s = -1, so that a DC sweep from 0 walks to either rail.
+vsweep s 0 0
+bcm cm 0 v={vdd/2}*(1 - v(s))
 xdut avdd dvdd 0 cm inn out ibias cal_l 0 code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
 + cal cal_n bias_ok opamp_ctl
 rload out mid 10k
@@ -36,12 +39,15 @@ set num_threads=1
 
 * Vectors made before the first analysis live in the const plot and
 * keep their values across the analyses below.
+let logic = 0
 let code = 0
 let trial = 64
 let try = 0
+let setting = 0
+let bit = 0
+let level = 0
 let seen = 0
 let residual = 0
-let supply = 0
 let low_rail = 0
 let high_rail = 0
 let rail = 0
@@ -52,16 +58,26 @@ let span_high = 0
 let span = 0
 let untrimmed = 0
 let residual_steps = 0
-let half = 0
 let offset = vector(128)
-let increment = 0
-let decrement = 0
+let low_rail_cm = 0
+let high_rail_cm = 0
+
+* the first trial, code 64 in cal, as the netlist sets it; it also reads dvdd
+op
+let logic = v(dvdd)
 
 * search: the trial bit stays while the offset seen in cal is still positive
-alter vcalflag dc = 1
 while trial >= 1
   let try = code + trial
-  alter vcode dc = $&try
+  let bit = 64
+  foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
+    let level = 0
+    if floor(try/bit) % 2 = 1
+      let level = logic
+    end
+    alter $source dc = $&level
+    let bit = bit/2
+  end
   op
   let seen = v(inn) - v(cm)
   if seen > 0
@@ -72,34 +88,34 @@ end
 echo "code = $&code"
 
 * residual in run
-alter vcalflag dc = 0
-alter vcode dc = $&code
+alter vcal dc = 0
+let bit = 64
+foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
+  let level = 0
+  if floor(code/bit) % 2 = 1
+    let level = logic
+  end
+  alter $source dc = $&level
+  let bit = bit/2
+end
 op
 let residual = abs(v(inn) - v(cm))*1000
-let supply = v(avdd)
-
-* offsets at the two rails, same code
-* Each rail is reached by a sweep from mid-supply, because an operating point
-* taken cold at a rail does not converge.
-let half = supply/2
-let increment = half/30
-let decrement = -half/30
-dc vcm $&half 0 $&decrement
-let low_rail = abs(v(inn)[30] - v(cm)[30])*1000
-dc vcm $&half $&supply $&increment
-let high_rail = abs(v(inn)[30] - v(cm)[30])*1000
-let rail = low_rail
-if high_rail > low_rail
-  let rail = high_rail
-end
 
 * DAC steps, run mode, mid-supply
 * A binary DAC's step from c to c+1 depends only on the lowest zero bit of c, as
 * long as the summing nodes hold still, which the servo sees to. So each of the
 * seven carries is measured where it first occurs (2^k - 1 to 2^k).
-alter vcm dc = $&half
 foreach number 0 1 2 3 4 7 8 15 16 31 32 63 64 127
-  alter vcode dc = $number
+  let setting = $number
+  let bit = 64
+  foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
+    let level = 0
+    if floor(setting/bit) % 2 = 1
+      let level = logic
+    end
+    alter $source dc = $&level
+    let bit = bit/2
+  end
   op
   let offset[$number] = (v(inn) - v(cm))*1000
 end
@@ -117,6 +133,32 @@ if span_high < span_low
 end
 let untrimmed = abs(offset[64])
 let residual_steps = residual/step
+
+* offsets at the two rails, with the searched code
+* An operating point taken cold at a rail can fail or land on a false state; the
+* first point of a DC sweep is an operating point and each later point starts
+* from the one before. So each rail is reached by its own sweep of 100 steps
+* from mid-supply, where the operating point is found.
+let bit = 64
+foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
+  let level = 0
+  if floor(code/bit) % 2 = 1
+    let level = logic
+  end
+  alter $source dc = $&level
+  let bit = bit/2
+end
+dc vsweep 0 1 0.01
+let low_rail_cm = v(cm)[100]
+let low_rail = abs(v(inn)[100] - v(cm)[100])*1000
+dc vsweep 0 -1 -0.01
+let high_rail_cm = v(cm)[100]
+let high_rail = abs(v(inn)[100] - v(cm)[100])*1000
+let rail = low_rail
+if high_rail > low_rail
+  let rail = high_rail
+end
+echo "low rail at cm = $&low_rail_cm V, high rail at cm = $&high_rail_cm V"
 
 echo "residual_offset_mv = $&residual"
 echo "residual_in_steps = $&residual_steps"

@@ -6,13 +6,24 @@ In the trim bench the offset at the lower rail read 820 mV, and the bench took
 and source stepping, and ngspice fell back to a transient operating point, which
 with the servo's 1 F capacitor is both slow and wrong.
 
+A first fix walked the common mode from mid-supply to each rail in 30 steps.
+At fast, mismatch sample 4, the walk down failed at a common mode of 0.54 V: the
+point's Newton iterations did not converge from the point before, ngspice fell
+back to a cold operating point, and that failed too, which voided the sample.
+With the code lines still behavioural, a cold operating point at 0 V on the
+same sample converged silently to a false state, 1.4 V of offset.
+
 ## Cause
-The code lines of the trim bench are behavioural sources that compute each bit
-from a code number. Source stepping does not ramp them, and with the servo loop
-closed the solver found no way in at the rail. From mid-supply, a sweep of the
-common mode to the rail converged at every point (offset -0.25 mV at 0 V).
+The code lines of the trim bench were behavioural sources that computed each bit
+from a code number. Source stepping does not ramp behavioural sources, and with
+the servo loop closed the solver found no way in at the rail, or found a wrong
+one. Steps of a thirtieth of half the supply were too coarse for the input
+stage's hand-over from one pair to the other at fast.
 
 ## Fix
-The trim bench reaches each rail by a DC sweep from mid-supply in 30 steps and
-reads the last point. The AC benches set their code lines from plain voltage
-sources, with which the cold operating point at the rail converges.
+The code and cal lines are plain voltage sources, set bit by bit from the control
+block, as in the AC benches. Each rail is reached by its own DC sweep of 100
+steps from mid-supply, so the first point is the operating point at mid-supply
+and every later one starts from its neighbour. Runs of the trim deck at slow
+samples 1, 2 and 14, fast sample 4 and tt sample 3 each reached 0 V and avdd
+(rail offsets 1.31, 0.22, 0.94, 1.68 and 3.54 mV).
