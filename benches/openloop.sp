@@ -31,6 +31,10 @@ rservo out outlp 1meg
 cservo outlp 0 1
 eservo inn cm outlp mid 1
 
+* A 1 TOhm shunt from every node to ground helps the operating points at each
+* common mode converge; it draws at most 3.6 pA from a node.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 let ugf_low = 1e12
@@ -66,6 +70,9 @@ foreach code 64 0 127
   while point <= 12
     let vcommon = supply*point/12
     alter vcm dc = $&vcommon
+    * With the older plots gone, a point whose operating point fails leaves only
+    * the const plot, so the measures below cannot read a previous point.
+    destroy all
     ac dec 20 1 100meg
     * sentinels in the new plot, so a failed measure cannot leave an old value
     let gdc = -1000
