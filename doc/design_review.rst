@@ -34,8 +34,8 @@ whole sign-off run that CI makes.
      - The half-unit cell is steered by cal: to the mirror side during the
        search, to the output side in run. Each threshold then lies 0.53 of a
        step below its applied level.
-     - trim bench in ``signoff run``, tt samples 1 to 3: residuals of 0.12,
-       0.24 and 0.05 of a step. The logic bench with a modelled offset and the
+     - trim bench in ``signoff run`` on commit 98b1050, tt samples 1 to 3:
+       residuals of 0.12, 0.24 and 0.05 of a step. The logic bench with a modelled offset and the
        noiseless model are not built yet.
    * - 3
      - level_down's first inverter sits at its threshold in run, because out
@@ -43,7 +43,8 @@ whole sign-off run that CI makes.
      - high
      - The comparator copy is powered only while cal is high, with its input
        node held high while off.
-     - quiescent bench at tt, without mismatch: level_down_na = 0.001 nA in
+     - quiescent bench in ``signoff run`` on commit 98b1050, tt, without
+       mismatch: level_down_na = 0.001 nA in
        run, iq 146.2 uA.
    * - 4
      - If ibias arrives after en, the first decisions see an unbiased amplifier
@@ -77,10 +78,12 @@ whole sign-off run that CI makes.
        frequency collapses near the rail.
      - high
      - Folding sources of 30 uA, summing stage 60 uA.
-     - openloop bench at tt, without mismatch, common mode 0 V and 3.3 V: code 0
-       0.852 and 0.874 MHz, code 64 0.853 and 0.879 MHz, code 127 0.853 and
-       0.883 MHz; ratio over all codes and 13 common modes 1.162. The run at slow
-       is part of ``signoff run``.
+     - ``signoff run`` on commit 98b1050 (openloop bench at tt, without
+       mismatch), common mode 0 V and 3.3 V: code 0 0.852 and 0.874 MHz, code 64
+       0.853 and 0.879 MHz, code 127 0.853 and 0.883 MHz; ratio over all codes
+       and 13 common modes 1.162. At slow the same bench gave no value: its
+       operating points below a common mode of 1.25 V do not converge, so the
+       row is open there (signoff/pending).
    * - 8
      - A unit current fixed by ibias cannot hold both DAC rows at the crossings:
        slow and hot gives a 0.36 mV step, fast and cold a 12.07 mV span.

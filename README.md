@@ -27,12 +27,39 @@ returned to mid-supply.
 
 ## Results
 
-Figures from `signoff run signoff/dactrimopamp.toml` (the run that CI makes), on the
-schematics with estimated wire loads; nothing is drawn yet. Mismatch rows use the
-sample counts shown, with fixed seeds. The source is signoff's spec/table.md of that
-run.
+Figures from `signoff run signoff/dactrimopamp.toml -j 8` on commit 98b1050, which
+ended SIGNOFF OPEN on 2026-12-25 at 00:04 UTC; `make test` and
+CI run the same command. They are on the schematics with estimated wire loads; nothing is drawn
+yet. The rows of the calibration transient take 3 mismatch samples at each
+of tt, slow and fast (the whole-circuit row 3 at tt only), the rows of the trim
+bench 20 at each, all with fixed seeds; the other rows run each corner once
+without mismatch. The table is signoff's spec/table.md of that run, copied unchanged.
+Missed and not measured rows are listed with their reasons in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit at typical: residual offset after the calibration transient | at most 0.5 | 0.12864 | mV | tt sample 2 | 0.058995 | 0.12864 | met on the schematic |
+| Residual offset at mid-supply after the full calibration transient | at most 0.5 | 0.19766 | mV | fast sample 2 | 0.0041802 | 0.19766 | met on the schematic |
+| Enable to unity-gain buffer output within 1 mV of its final value | at most 200 | 132.51 | us | fast sample 1 | 132.03 | 132.51 | met on the schematic |
+| Residual offset at mid-supply after the search on DC operating points | at most 0.5 | 0.16234 | mV | slow sample 3 | 0.0017072 | 0.16234 | met on the schematic |
+| Input-referred trim range, the smaller of its two sides | at least 12 | 14.068 | mV | slow sample 10 | 14.068 | 20.699 | met on the schematic |
+| Largest input-referred step between adjacent trim codes | at most 0.35 | 0.40905 | mV | fast sample 6 | 0.23288 | 0.40905 | missed on the schematic |
+| Offset at mid-supply before trim (reported) | no limit | 5.0783 | mV | tt sample 1 | 0.10707 | 9.571 | measured on the schematic (stretch) |
+| Largest trimmed offset with the input common mode at either rail (reported) | no limit | 1.166 | mV | tt sample 1 | 0.13683 | 6.1892 | measured on the schematic (stretch) |
+| Phase margin, unity-gain buffer with 10 kOhm and 100 pF to mid-supply | at least 50 | 66.255 | deg | slow | 66.255 | 66.409 | met on the schematic |
+| Highest over lowest unity-gain frequency, input common mode from rail to rail | at most 1.4 |  |  |  |  |  | not measured |
+| Unity-gain frequency at mid-supply common mode (reported) | no limit |  | MHz |  |  |  | not measured (stretch) |
+| Output high to the upper rail, 10 kOhm to mid-supply | at most 150 | 23.77 | mV | slow temp=125 | 17.473 | 23.77 | met on the schematic |
+| Output low to the lower rail, 10 kOhm to mid-supply | at most 150 | 16.322 | mV | slow temp=125 | 8.696 | 16.322 | met on the schematic |
+| Quiescent analog supply current | at most 200 | 146.19 | uA | tt | 146.19 | 146.19 | met on the schematic |
+| Open-loop DC gain with the full load | at least 85 |  | dB |  |  |  | not measured (stretch) |
+| DC power supply rejection, unity-gain buffer | at least 70 | 97.496 | dB | slow | 97.496 | 102.24 | met on the schematic (stretch) |
+| Trim code of the noiseless model against the transistor search | at most 1 |  | codes |  |  |  | not measured |
+| Failed checks of the self-checking search bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 
 The CPU time of one calibration transient at typical
 (`signoff sim signoff/dactrimopamp.toml calibration --corner tt --samples 0`) was
