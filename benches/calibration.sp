@@ -36,11 +36,17 @@ save v(dvdd) v(out) v(inp) v(ready) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2)
 tran 20n 240u
 
 * final code, read from the trim pins
+* A pin whose measure fails keeps its sentinel of -1 and leaves the code unprinted.
 let vh = v(dvdd)[0]/2
 let code = 0
 let weight = 64
+let unread = 0
 foreach pin trim6 trim5 trim4 trim3 trim2 trim1 trim0
+  let level_$pin = -1
   meas tran level_$pin find v($pin) at=239u
+  if level_$pin < 0
+    let unread = unread + 1
+  end
   if level_$pin > vh
     let code = code + weight
   end
@@ -51,15 +57,21 @@ end
 let error = v(out) - v(inp)
 let vos = 1
 meas tran vos avg error from=230u to=240u
-let vfinal = 0
+let vfinal = -1
 meas tran vfinal avg v(out) from=230u to=240u
 let deviation = abs(v(out) - vfinal)
 let tsettle = -1
 meas tran tsettle when deviation=1m cross=last
+* without a final value the settling time means nothing
+if vfinal < 0
+  let tsettle = -1
+end
 let tready = -1
 meas tran tready when v(ready)=vh rise=1
 
-echo "code = $&code"
+if unread = 0
+  echo "code = $&code"
+end
 if tready > 0
   let ready = (tready - 2u)*1e6
   echo "ready_us = $&ready"

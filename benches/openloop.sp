@@ -1,24 +1,7 @@
 * openloop: gain and unity-gain frequency over the input common mode, full load
 .include $ROOT/spice/opamp.spice
 .include $ROOT/spice/dactrimopamp.spice
-
-* supplies and reference
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vmid mid 0 {vdd/2}
-iref avdd ibias 1u
-rref avdd ibias 100meg
-
-* logic outputs in run, held at dvdd levels; the code is set below
-vcal cal_l 0 0
-vrst rst_l 0 0
-vc6 code_l6 0 {dvdd}
-vc5 code_l5 0 0
-vc4 code_l4 0 0
-vc3 code_l3 0 0
-vc2 code_l2 0 0
-vc1 code_l1 0 0
-vc0 code_l0 0 0
+.include $ROOT/benches/run_mode.inc
 
 * input at the common mode plus the AC drive; a DC servo on inn holds out at mid-supply
 vcm cm 0 {vdd/2}
@@ -51,9 +34,13 @@ let point = 0
 let bit = 0
 let failed = 0
 
+* run mode at code 64 and mid-supply; a failed operating point leaves supply 0
 op
 let supply = v(avdd)
 let logic = v(dvdd)
+if supply = 0
+  let failed = failed + 1
+end
 
 * codes 64, 0 and 127; common mode from avss to avdd in twelve steps
 foreach code 64 0 127
@@ -74,11 +61,14 @@ foreach code 64 0 127
     * the const plot, so the measures below cannot read a previous point.
     destroy all
     ac dec 20 1 100meg
-    * sentinels in the new plot, so a failed measure cannot leave an old value
+    * sentinels in the current plot, so a failed measure cannot leave an old value
     let gdc = -1000
     let ugf = -1
     meas ac gdc find vdb(out) at=1
     meas ac ugf when vdb(out)=0
+    if gdc < -999
+      let ugf = -1
+    end
     if ugf < 0
       let failed = failed + 1
     else

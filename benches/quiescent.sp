@@ -29,7 +29,8 @@ set num_threads=1
 save i(vavdd) v(ready) v(dvdd)
 save @n.xdut.xanalog.xdown_cmp.xm3.nsg13_hv_pmos[ids] @n.xdut.xanalog.xdown_cmp.xm5.nsg13_hv_pmos[ids]
 tran 20n 170u
-let iq = -1
+* sentinels: iq is negative (current out of vavdd) only when measured
+let iq = 1
 let idown_header = -1
 let idown_hold = -1
 let tready = -1
@@ -40,8 +41,10 @@ meas tran idown_header avg @n.xdut.xanalog.xdown_cmp.xm3.nsg13_hv_pmos[ids] from
 meas tran idown_hold avg @n.xdut.xanalog.xdown_cmp.xm5.nsg13_hv_pmos[ids] from=150u to=170u
 if tready > 0
   if tready < 150u
-    let iq_ua = -iq*1e6
-    echo "iq_ua = $&iq_ua"
+    if iq < 0
+      let iq_ua = -iq*1e6
+      echo "iq_ua = $&iq_ua"
+    end
   end
 end
 if idown_header > -1

@@ -15,13 +15,17 @@ cload out mid 100p
 .control
 set num_threads=1
 let fu = -1
-let phase = 0
+let phase = 1000
 ac dec 40 10 100meg
 let loop = -v(out)/v(inn)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac fu when loop_db=0 fall=1
 meas ac phase find loop_phase when loop_db=0 fall=1
+* both measures must have found the crossing
+if phase > 999
+  let fu = -1
+end
 if fu > 0
   let pm = 180 + phase
   let fu_mhz = fu/1e6

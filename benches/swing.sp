@@ -15,17 +15,37 @@ cload out mid 100p
 
 .control
 set num_threads=1
+let failed = 0
+let got = 0
 let high = 0
 let low = 0
+let half = 0
+let above = 0
+
+* Before the second operating point the older plots are destroyed, so a failed
+* one leaves only the const plot: got stays 0 and no figure is printed.
 op
+let got = v(avdd)
+if got = 0
+  let failed = failed + 1
+end
 let high = (v(avdd) - v(out))*1000
 let half = v(avdd)/2
 let above = half + 0.1
 alter vinp dc = $&half
 alter vinn dc = $&above
+destroy all
+let got = 0
 op
+let got = v(avdd)
+if got = 0
+  let failed = failed + 1
+end
 let low = v(out)*1000
-echo "headroom_high_mv = $&high"
-echo "headroom_low_mv = $&low"
+echo "failed_analyses = $&failed"
+if failed = 0
+  echo "headroom_high_mv = $&high"
+  echo "headroom_low_mv = $&low"
+end
 .endc
 .end

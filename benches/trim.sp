@@ -1,24 +1,6 @@
 * trim: the search on DC operating points, the DAC's steps, untrimmed and rail offsets
 .include $ROOT/spice/opamp.spice
-
-* supplies and reference
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vmid mid 0 {vdd/2}
-iref avdd ibias 1u
-rref avdd ibias 100meg
-
-* logic outputs at dvdd levels, plain sources set from the control block
-* (cal high and code 64 to start). Plain sources, unlike behavioural ones, are
-* ramped with the supplies when ngspice steps its sources.
-vcal cal_l 0 {dvdd}
-vc6 code_l6 0 {dvdd}
-vc5 code_l5 0 0
-vc4 code_l4 0 0
-vc3 code_l3 0 0
-vc2 code_l2 0 0
-vc1 code_l1 0 0
-vc0 code_l0 0 0
+.include $ROOT/benches/run_mode.inc
 
 * amplifier with its full load; a DC servo holds out at mid-supply
 * The servo drives in_n, so the offset reads v(inn) - v(cm).
@@ -26,7 +8,7 @@ vc0 code_l0 0 0
 * s = 1 and avdd at s = -1, so that a DC sweep from 0 walks to either rail.
 vsweep s 0 0
 bcm cm 0 v={vdd/2}*(1 - v(s))
-xdut avdd dvdd 0 cm inn out ibias cal_l 0 code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
+xdut avdd dvdd 0 cm inn out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
 + cal cal_n bias_ok opamp_ctl
 rload out mid 10k
 cload out mid 100p
@@ -45,6 +27,8 @@ set num_threads=1
 
 * Vectors made before the first analysis live in the const plot and
 * keep their values across the analyses below.
+let failed = 0
+let got = 0
 let logic = 0
 let code = 0
 let trial = 64
@@ -68,11 +52,23 @@ let offset = vector(128)
 let low_rail_cm = 0
 let high_rail_cm = 0
 
-* the first trial, code 64 in cal, as the netlist sets it; it also reads dvdd
+* Every analysis below starts with the older plots destroyed. One that fails
+* then leaves only the const plot, where v(avdd) and v(cm) do not exist, so got
+* stays 0 and the analysis counts as failed instead of being read from the one
+* before it. The figures are printed only when no analysis failed.
+
+* run mode at code 64, as run_mode.inc sets it, to read the dvdd level
+destroy all
+let got = 0
 op
+let got = v(avdd)
+if got = 0
+  let failed = failed + 1
+end
 let logic = v(dvdd)
 
 * search: the trial bit stays while the offset seen in cal is still positive
+alter vcal dc = $&logic
 while trial >= 1
   let try = code + trial
   let bit = 64
@@ -84,33 +80,25 @@ while trial >= 1
     alter $source dc = $&level
     let bit = bit/2
   end
+  destroy all
+  let got = 0
   op
+  let got = v(avdd)
+  if got = 0
+    let failed = failed + 1
+  end
   let seen = v(inn) - v(cm)
   if seen > 0
     let code = try
   end
   let trial = trial/2
 end
-echo "code = $&code"
-
-* residual in run
-alter vcal dc = 0
-let bit = 64
-foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
-  let level = 0
-  if floor(code/bit) % 2 = 1
-    let level = logic
-  end
-  alter $source dc = $&level
-  let bit = bit/2
-end
-op
-let residual = abs(v(inn) - v(cm))*1000
 
 * DAC steps, run mode, mid-supply
 * A binary DAC's step from c to c+1 depends only on the lowest zero bit of c, as
 * long as the summing nodes hold still, which the servo sees to. So each of the
 * seven carries is measured where it first occurs (2^k - 1 to 2^k).
+alter vcal dc = 0
 foreach number 0 1 2 3 4 7 8 15 16 31 32 63 64 127
   let setting = $number
   let bit = 64
@@ -122,7 +110,13 @@ foreach number 0 1 2 3 4 7 8 15 16 31 32 63 64 127
     alter $source dc = $&level
     let bit = bit/2
   end
+  destroy all
+  let got = 0
   op
+  let got = v(avdd)
+  if got = 0
+    let failed = failed + 1
+  end
   let offset[$number] = (v(inn) - v(cm))*1000
 end
 foreach low 0 1 3 7 15 31 63
@@ -138,13 +132,8 @@ if span_high < span_low
   let span = span_high
 end
 let untrimmed = abs(offset[64])
-let residual_steps = residual/step
 
-* offsets at the two rails, with the searched code
-* An operating point taken cold at a rail can fail or land on a false state; the
-* first point of a DC sweep is an operating point and each later point starts
-* from the one before. So each rail is reached by its own sweep of 100 steps
-* from mid-supply, where the operating point is found.
+* residual in run, with the searched code
 let bit = 64
 foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
   let level = 0
@@ -154,23 +143,55 @@ foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
   alter $source dc = $&level
   let bit = bit/2
 end
+destroy all
+let got = 0
+op
+let got = v(avdd)
+if got = 0
+  let failed = failed + 1
+end
+let residual = abs(v(inn) - v(cm))*1000
+let residual_steps = residual/step
+
+* offsets at the two rails, same code
+* An operating point taken cold at a rail can fail or land on a false state; the
+* first point of a DC sweep is an operating point and each later point starts
+* from the one before. So each rail is reached by its own sweep of 100 steps
+* from mid-supply, where the operating point is found. A sweep cut short has
+* fewer than 101 points and counts as failed.
+destroy all
+let got = 0
 dc vsweep 0 1 0.01
+let got = length(v(cm))
+if got < 101
+  let failed = failed + 1
+end
 let low_rail_cm = v(cm)[100]
 let low_rail = abs(v(inn)[100] - v(cm)[100])*1000
+destroy all
+let got = 0
 dc vsweep 0 -1 -0.01
+let got = length(v(cm))
+if got < 101
+  let failed = failed + 1
+end
 let high_rail_cm = v(cm)[100]
 let high_rail = abs(v(inn)[100] - v(cm)[100])*1000
 let rail = low_rail
 if high_rail > low_rail
   let rail = high_rail
 end
-echo "low rail at cm = $&low_rail_cm V, high rail at cm = $&high_rail_cm V"
 
-echo "residual_offset_mv = $&residual"
-echo "residual_in_steps = $&residual_steps"
-echo "rail_offset_mv = $&rail"
-echo "dac_step_mv = $&step"
-echo "dac_span_mv = $&span"
-echo "untrimmed_offset_mv = $&untrimmed"
+echo "failed_analyses = $&failed"
+if failed = 0
+  echo "code = $&code"
+  echo "low rail at cm = $&low_rail_cm V, high rail at cm = $&high_rail_cm V"
+  echo "residual_offset_mv = $&residual"
+  echo "residual_in_steps = $&residual_steps"
+  echo "rail_offset_mv = $&rail"
+  echo "dac_step_mv = $&step"
+  echo "dac_span_mv = $&span"
+  echo "untrimmed_offset_mv = $&untrimmed"
+end
 .endc
 .end

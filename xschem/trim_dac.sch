@@ -134,6 +134,9 @@ C {lab_pin.sym} 1600 140 0 1 {name=l20 sig_type=std_logic lab=avdd}
 N 1520 170 1520 200 {lab=nbot_a}
 C {lab_pin.sym} 1520 200 0 1 {name=l21 sig_type=std_logic lab=nbot_a}
 T {steering switch} 1630 110 0 0 0.2 0.2 {}
+T {PA0 and PB0, 0.5/0.5: each steers the drain of a current source,
+so its on-resistance hardly matters; the small gate keeps the charge
+it throws at a summing node when it switches small} 1500 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 140 0 0 {name=PB0
 l=0.5u
 w=0.5u
@@ -174,6 +177,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PA0} 2230 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2080 140 0 0 {name=l28 sig_type=std_logic lab=c1}
 N 2120 140 2200 140 {lab=avdd}
 C {lab_pin.sym} 2200 140 0 1 {name=l29 sig_type=std_logic lab=avdd}
@@ -187,6 +191,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PB0} 2530 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 140 0 0 {name=l31 sig_type=std_logic lab=c1_n}
 N 2420 140 2500 140 {lab=avdd}
 C {lab_pin.sym} 2500 140 0 1 {name=l32 sig_type=std_logic lab=avdd}
@@ -218,6 +223,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PA0} 2830 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 140 0 0 {name=l37 sig_type=std_logic lab=c2}
 N 2720 140 2800 140 {lab=avdd}
 C {lab_pin.sym} 2800 140 0 1 {name=l38 sig_type=std_logic lab=avdd}
@@ -231,6 +237,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PB0} 3130 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2980 140 0 0 {name=l40 sig_type=std_logic lab=c2_n}
 N 3020 140 3100 140 {lab=avdd}
 C {lab_pin.sym} 3100 140 0 1 {name=l41 sig_type=std_logic lab=avdd}
@@ -262,6 +269,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PA0} 3430 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3280 140 0 0 {name=l46 sig_type=std_logic lab=c3}
 N 3320 140 3400 140 {lab=avdd}
 C {lab_pin.sym} 3400 140 0 1 {name=l47 sig_type=std_logic lab=avdd}
@@ -275,6 +283,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PB0} 3730 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3580 140 0 0 {name=l49 sig_type=std_logic lab=c3_n}
 N 3620 140 3700 140 {lab=avdd}
 C {lab_pin.sym} 3700 140 0 1 {name=l50 sig_type=std_logic lab=avdd}
@@ -306,6 +315,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PA0} 4030 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3880 140 0 0 {name=l55 sig_type=std_logic lab=c4}
 N 3920 140 4000 140 {lab=avdd}
 C {lab_pin.sym} 4000 140 0 1 {name=l56 sig_type=std_logic lab=avdd}
@@ -319,6 +329,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PB0} 4330 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4180 140 0 0 {name=l58 sig_type=std_logic lab=c4_n}
 N 4220 140 4300 140 {lab=avdd}
 C {lab_pin.sym} 4300 140 0 1 {name=l59 sig_type=std_logic lab=avdd}
@@ -350,6 +361,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PA0} 4630 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4480 140 0 0 {name=l64 sig_type=std_logic lab=c5}
 N 4520 140 4600 140 {lab=avdd}
 C {lab_pin.sym} 4600 140 0 1 {name=l65 sig_type=std_logic lab=avdd}
@@ -363,6 +375,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PB0} 4930 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4780 140 0 0 {name=l67 sig_type=std_logic lab=c5_n}
 N 4820 140 4900 140 {lab=avdd}
 C {lab_pin.sym} 4900 140 0 1 {name=l68 sig_type=std_logic lab=avdd}
@@ -394,6 +407,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PA0} 5230 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5080 140 0 0 {name=l73 sig_type=std_logic lab=c6}
 N 5120 140 5200 140 {lab=avdd}
 C {lab_pin.sym} 5200 140 0 1 {name=l74 sig_type=std_logic lab=avdd}
@@ -407,6 +421,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+T {as PB0} 5530 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5380 140 0 0 {name=l76 sig_type=std_logic lab=c6_n}
 N 5420 140 5500 140 {lab=avdd}
 C {lab_pin.sym} 5500 140 0 1 {name=l77 sig_type=std_logic lab=avdd}

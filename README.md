@@ -95,7 +95,9 @@ both output-stage gates to their quiescent levels, and the synchronised comparat
 output at the end of the slot keeps or clears the trial bit. A half-unit DAC cell
 steered by cal puts each threshold half a step below the level that the code
 applies in run, so the search rounds to the nearest code. At 1 MHz ready rises
-131.5 us after en at typical, and the output has settled to 1 mV about 1 us later.
+131.5 us after en at typical, and the output is within 1 mV of its final value
+132.3 us after en (`make calibration`: tt, no mismatch, on the benches of the
+commit that follows 2850b9e).
 
 | Slot | Cycles | cal | rst | code |
 |---|---|---|---|---|
