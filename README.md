@@ -27,16 +27,15 @@ returned to mid-supply.
 
 ## Results
 
-Figures from `signoff run signoff/dactrimopamp.toml -j 8` on commit 98b1050, which
-ended SIGNOFF OPEN on 2026-12-25 at 00:04 UTC; `make test` and
-CI run the same command. They are on the schematics with estimated wire loads; nothing is drawn
-yet. The rows of the calibration transient take 3 mismatch samples at each
-of tt, slow and fast (the whole-circuit row 3 at tt only), the rows of the trim
-bench 20 at each, all with fixed seeds; the other rows run each corner once
-without mismatch. The table is signoff's spec/table.md of that run, copied unchanged; a run
-of .ci/run on a fresh clone of commit 393c1c7, with an empty HOME, gave the same
-table and passed.
-Missed and not measured rows are listed with their reasons in signoff/pending.
+Figures from `signoff run signoff/dactrimopamp.toml -j 8` on commit 68a510e, which
+ended SIGNOFF OPEN on 2026-12-25 at 01:00 UTC (an earlier run on commit 98b1050
+gave the same table); `make test` and CI run the same command. They are on the
+schematics with estimated wire loads; nothing is drawn yet. The rows of the
+calibration transient take 3 mismatch samples at each of tt, slow and fast (the
+whole-circuit row 3 at tt only), the rows of the trim bench 20 at each, all with
+fixed seeds; the other rows run each corner once without mismatch. The table is
+signoff's spec/table.md of that run, copied unchanged. Missed and not measured
+rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,8 +95,7 @@ output at the end of the slot keeps or clears the trial bit. A half-unit DAC cel
 steered by cal puts each threshold half a step below the level that the code
 applies in run, so the search rounds to the nearest code. At 1 MHz ready rises
 131.5 us after en at typical, and the output is within 1 mV of its final value
-132.3 us after en (`make calibration`: tt, no mismatch, on the benches of the
-commit that follows 2850b9e).
+132.3 us after en (`make calibration`: tt, no mismatch, on the benches of commit 68a510e).
 
 | Slot | Cycles | cal | rst | code |
 |---|---|---|---|---|
