@@ -34,7 +34,8 @@ schematics with estimated wire loads; nothing is drawn yet. The rows of the
 calibration transient take 3 mismatch samples at each of tt, slow and fast (the
 whole-circuit row 3 at tt only), the rows of the trim bench 20 at each, all with
 fixed seeds; the other rows run each corner once without mismatch. The table is
-signoff's spec/table.md of that run, copied unchanged. Missed and not measured
+signoff's spec/table.md of that run, copied unchanged; a run of .ci/run on a
+fresh clone of commit f028295, with an empty HOME, passed and gave the same table. Missed and not measured
 rows are listed with their reasons in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
