@@ -1,6 +1,8 @@
 * calibration: enable, search, restore; residual offset and settling of the buffer
 .include $ROOT/spice/opamp.spice
+.include $ROOT/spice/opamp_ctl.spice
 .include $ROOT/spice/trim_search.spice
+.include $ROOT/spice/dactrimopamp_analog.spice
 .include $ROOT/spice/dactrimopamp.spice
 
 .param ten=2u

@@ -1,5 +1,6 @@
 * dac_review: one step of the trim DAC against gm1 and the unit current
 .include $ROOT/spice/opamp.spice
+.include $ROOT/spice/opamp_ctl.spice
 .include $ROOT/benches/run_mode.inc
 
 * run mode, code 64 from run_mode.inc and then 63; a DC servo holds out at mid-supply

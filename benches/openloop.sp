@@ -1,6 +1,7 @@
 * openloop: gain and unity-gain frequency over the input common mode, full load
 .include $ROOT/spice/opamp.spice
-.include $ROOT/spice/dactrimopamp.spice
+.include $ROOT/spice/opamp_ctl.spice
+.include $ROOT/spice/dactrimopamp_analog.spice
 .include $ROOT/benches/run_mode.inc
 
 * input at the common mode plus the AC drive; a DC servo on inn holds out at mid-supply

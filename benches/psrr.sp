@@ -1,6 +1,7 @@
 * psrr: rejection of avdd at the unity-gain buffer's output, at 0.1 Hz
 .include $ROOT/spice/opamp.spice
-.include $ROOT/spice/dactrimopamp.spice
+.include $ROOT/spice/opamp_ctl.spice
+.include $ROOT/spice/dactrimopamp_analog.spice
 .include $ROOT/benches/run_mode.inc
 
 * buffer at a fixed input; the load returns to a fixed mid-supply

@@ -1,6 +1,8 @@
 * quiescent: avdd current in run after a calibration, level_down's share on its own
 .include $ROOT/spice/opamp.spice
+.include $ROOT/spice/opamp_ctl.spice
 .include $ROOT/spice/trim_search.spice
+.include $ROOT/spice/dactrimopamp_analog.spice
 .include $ROOT/spice/dactrimopamp.spice
 
 * supplies; the reference comes from its own supply, so i(vavdd) is the IP's alone

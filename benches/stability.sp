@@ -1,6 +1,7 @@
 * stability: loop gain of the unity-gain buffer with 10 kOhm and 100 pF to mid-supply
 .include $ROOT/spice/opamp.spice
-.include $ROOT/spice/dactrimopamp.spice
+.include $ROOT/spice/opamp_ctl.spice
+.include $ROOT/spice/dactrimopamp_analog.spice
 .include $ROOT/benches/run_mode.inc
 
 * buffer at mid-supply; the loop is broken between out and inn by vbreak

@@ -1,6 +1,7 @@
 * swing: output against each rail with the inputs overdriven, 10 kOhm to mid-supply
 .include $ROOT/spice/opamp.spice
-.include $ROOT/spice/dactrimopamp.spice
+.include $ROOT/spice/opamp_ctl.spice
+.include $ROOT/spice/dactrimopamp_analog.spice
 .include $ROOT/benches/run_mode.inc
 
 * open loop, 100 mV of differential drive around mid-supply through 1 kOhm

@@ -1,5 +1,6 @@
 * trim: the search on DC operating points, the DAC's steps, untrimmed and rail offsets
 .include $ROOT/spice/opamp.spice
+.include $ROOT/spice/opamp_ctl.spice
 .include $ROOT/benches/run_mode.inc
 
 * amplifier with its full load; a DC servo holds out at mid-supply
