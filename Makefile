@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl calibration test pending review late-ibias cell-benches clean
+.PHONY: all setup netlists rtl calibration test unit-tests pending review late-ibias offset-mc cell-benches clean
 
 all: setup netlists rtl
 
@@ -50,8 +50,17 @@ review: all
 late-ibias: all
 	signoff sim $(CONFIG) calibration --corner tt --samples 0 --at ibias_delay=20u
 
+# 200 mismatch samples of untrimmed offset and trim span at each corner
+offset-mc: all
+	signoff sim $(CONFIG) offset --corner tt,slow,fast --samples 200 -j $(JOBS) --out build/offset-mc
+	python3 scripts/offset_summary.py build/offset-mc/spec/offset 200
+
+# the project's own measurements and checks
+unit-tests:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
 # every configuration, then what is still open
-test: all
+test: all unit-tests
 	@set -e; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); \
