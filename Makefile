@@ -86,6 +86,3 @@ clean:
 	rm -rf build
 
 # project check of kit rules LU.b and the wide-line spaces, on its own test layouts
-.PHONY: rule-check-tests
-rule-check-tests:
-	python3 -m unittest discover -s tests -p 'test_rule_check.py'

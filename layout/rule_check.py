@@ -1,33 +1,9 @@
 #!/usr/bin/env python3
-"""Check of two kit layout rules on the project's drawn layouts.
+"""Our own check of kit rules LU.b and the spaces beside wide metal lines.
 
-    python3 layout/rule_check.py GDS [GDS ...] [--top CELL]
-
-Rules, as the project specification states them:
-
-  LU.b    every part of an N+ area outside an N-well lies within 20 um of a
-          substrate tie (pSD-PWell tie);
-  M1.e    0.22 um space beside a Metal1 line wider than 0.3 um,
-  Mn.e    0.24 um beside a Metal2..Metal5 line wider than 0.39 um,
-          both where the shapes run parallel for more than 1 um;
-  Mn.f    0.6 um on Metal2..Metal5 where width and parallel run exceed 10 um;
-  TM2.bR  5 um beside a TopMetal2 line wider than 5 um, parallel run above
-          50 um.
-
-For each file, one header line and, per rule, two lines:
-
-    rule_check.<rule>.<figure> = <number>
-    rule_check.<rule>.violations = <count>
-
-followed by one indented line per violation.  The figure of LU.b is the
-largest distance in um from any N+ point to its nearest tie; that of a space
-rule is the smallest space in um found where the rule applies (searched up to
-twice the rule value).  "none" means the rule has nothing to measure in that
-file (no N+ active in PWell, or no wide line with a neighbour in range).
-
-Exit status: 0 when every rule holds in every file, 1 when a rule is
-violated, 2 when a check cannot run (missing or unreadable file, no top cell,
-unknown or ambiguous top cell, none of the expected layers, any error).
+Each rule prints its worst figure and its violation count as
+rule_check.RULE.FIGURE = VALUE; the exit status is 1 on a violation and 2
+when the check cannot run.
 """
 
 import argparse
