@@ -41,6 +41,7 @@ let flip_from_high = 0
 op
 let logic = v(dvdd)
 alter vcal dc = $&logic
+alter eprev gain = 0
 destroy all
 
 * balance: the offset at which out rests at mid-supply, coarse then fine
@@ -76,7 +77,7 @@ foreach start -1m 1m
     tran 10n 15u
     let decided = -1
     meas tran decided find v(cmp) at=15u
-    if decided < 0
+    if decided < -0.5
       let failed = failed + 1
     end
     if decided > logic/2
