@@ -24,16 +24,18 @@ aoutputs [cal_d rst_d ready_d code6_d code5_d code4_d code3_d code2_d code1_d co
 .model trim_search_out dac_bridge out_low=0 out_high={dvdd} out_undef={0.5*dvdd}
 + input_load=1f t_rise=0.3n t_fall=0.3n
 
-* The bridge is an ideal source, so 1 kOhm stands in for the driver resistance.
-rcal cal_o cal 1k
-rrst rst_o rst 1k
-rready ready_o ready 1k
-rcode6 code6_o code6 1k
-rcode5 code5_o code5 1k
-rcode4 code4_o code4 1k
-rcode3 code3_o code3 1k
-rcode2 code2_o code2 1k
-rcode1 code1_o code1 1k
-rcode0 code0_o code0 1k
+* output cells
+* The bridge is an ideal source, so each line leaves through a kit buffer on
+* dvdd, with the source impedance and edges of the logic's own output cells.
+xcal cal cal_o dvdd vss sg13g2_buf_1
+xrst rst rst_o dvdd vss sg13g2_buf_1
+xready ready ready_o dvdd vss sg13g2_buf_1
+xcode6 code6 code6_o dvdd vss sg13g2_buf_1
+xcode5 code5 code5_o dvdd vss sg13g2_buf_1
+xcode4 code4 code4_o dvdd vss sg13g2_buf_1
+xcode3 code3 code3_o dvdd vss sg13g2_buf_1
+xcode2 code2 code2_o dvdd vss sg13g2_buf_1
+xcode1 code1 code1_o dvdd vss sg13g2_buf_1
+xcode0 code0 code0_o dvdd vss sg13g2_buf_1
 
 .ends trim_search_a

@@ -3,6 +3,8 @@
 .param dvdd=1.2
 .param lsb=0.2m
 
+.lib cornerMOSlv.lib mos_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include trim_search.spice
 
 * supplies
