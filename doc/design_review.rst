@@ -60,11 +60,15 @@ whole sign-off run that CI makes.
      - level_up is weakest at avdd 3.6 V, dvdd 1.08 V, ss, -40 C, where a
        shifter sized at 3.0 V does not flip.
      - medium
-     - Single-input shifter with 6 um pull-down devices, three times the
-       cross-coupled PMOS current at that crossing.
-     - ``make cell-benches`` (level_up deck): switches at that crossing, delays
-       1.59 ns (y rising) and 1.62 ns (y falling). The deck sets the ss model
-       parameters on top of the typical section.
+     - 6 um pull-down devices, three times the cross-coupled PMOS current at
+       that crossing. The second pull-down is driven by a local inverter on
+       dvdd, so the logic's output cell drives only gates and never sinks the
+       switching current.
+     - ``make cell-benches`` (level_up deck, input through sg13g2_buf_1,
+       outputs loaded like cal and cal_n) on commit f80df30: switches at that
+       crossing, delays 1.14 ns (y rising) and 0.74 ns (y falling), static
+       current below 0.01 nA. The deck sets the ss model parameters on top of
+       the typical section.
    * - 6
      - gm2 from a small Iq puts the output NMOS gate near 0.45 V at ff and
        125 C, which leaves no room for the folding source and cascode under it.
