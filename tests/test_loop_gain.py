@@ -168,7 +168,13 @@ class KnownLoop(unittest.TestCase):
         (self.root / "spice/dactrimopamp_analog.spice").write_text(STAND_IN)
         for name in ("run_mode.inc", "loop_gain.cir"):
             (self.root / f"benches/{name}").write_text((ROOT / f"benches/{name}").read_text())
-        (self.folder / "header.spice").write_text(".param vdd=3.3\n.param dvdd=1.2\n")
+        # run_mode.inc drives the control lines through the kit's buffer, which
+        # signoff's header loads with the thin-oxide models.
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        (self.folder / "header.spice").write_text(
+            f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+            f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
+            ".param vdd=3.3\n.param dvdd=1.2\n")
         (self.folder / "cells.spice").write_text("* no cells\n")
 
     def tearDown(self):
