@@ -11,3 +11,7 @@ rload out mid 10k
 cload out mid 100p
 vbreak out outb dc 0 ac 1
 eservo inn cm outb mid 1
+
+* A 1 TOhm shunt from every node to ground helps Newton along the sweeps; it
+* draws at most 3.6 pA from a node.
+.option rshunt=1e12

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 CODES = (64, 0, 127)
-SWEEP_STEP = 0.025
+SWEEP_STEP = 0.0125
 AC_SWEEP = "ac dec 40 1 100meg"
 RESULT = re.compile(
     r"^loop code=(\d+) cm=([-0-9.eE+]+) gain_db=([-0-9.eE+]+) "

@@ -26,3 +26,8 @@ mismatch) and the ratio over the common mode to 1.57. The leg's NMOS is now
 2.3 um long instead of 2 um, which brings its current back to 1 uA at typical;
 the lower-rail figure came back to 0.85 MHz and the ratio to 1.16. This fix holds
 at typical only, and the corners still have to show it.
+
+## Run
+The runs behind these figures were recorded by bench only, not by corner and
+commit, and the circuit has changed since, so they cannot be rerun as they
+were.

@@ -12,3 +12,8 @@ substrate network floated.
 
 ## Fix
 The body of both resistors is vss. The operating point then converged in 4.6 s.
+
+## Run
+The runs behind these figures were recorded by bench only, not by corner and
+commit, and the circuit has changed since, so they cannot be rerun as they
+were.

@@ -12,3 +12,8 @@ voltage under themselves.
 ## Fix
 Longer diodes: 14 um for vcn and 7 um for vcp. The folding nodes now sit at
 0.33 V (nbot) and 2.90 V (ntop) at typical.
+
+## Run
+The runs behind these figures were recorded by bench only, not by corner and
+commit, and the circuit has changed since, so they cannot be rerun as they
+were.

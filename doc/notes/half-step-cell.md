@@ -12,3 +12,8 @@ more than half the unit's current.
 The half-unit cell is two unit devices in series. The shift is now 0.53 of a step
 (0.1395 mV against a 0.2616 mV step at typical), which bounds the residual after a
 noiseless search to 0.53 of a step.
+
+## Run
+The runs behind these figures were recorded by bench only, not by corner and
+commit, and the circuit has changed since, so they cannot be rerun as they
+were.

@@ -12,3 +12,8 @@ two operating points cannot resolve it.
 The bench now drives avdd with a small signal and reads the output at 0.1 Hz in
 an AC analysis, which is linear and has no such floor. Both gave about 124 dB on
 the nominal circuit, which has no mismatch to turn supply changes into offset.
+
+## Run
+The runs behind these figures were recorded by bench only, not by corner and
+commit, and the circuit has changed since, so they cannot be rerun as they
+were.

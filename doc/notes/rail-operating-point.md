@@ -47,3 +47,8 @@ but did not remove them: the cold operating points below a common mode of
 source steps, or a smaller gmin. An AC analysis always starts from a cold
 operating point, so the sweep of the trim bench does not carry over. That row
 stays open at slow.
+
+## Run
+The runs behind these figures were recorded by bench only, not by corner and
+commit, and the circuit has changed since, so they cannot be rerun as they
+were.

@@ -17,3 +17,8 @@ of the output devices at 1/80), apart from the class-AB stacks. A reset can stil
 pull them, but vabp and vabn stay, so the class-AB devices bring gp and gn back.
 The rst switches were also made four times wider. In the rerun gp and gn stood at
 2.54 V and 0.74 V at the end of every rst pulse.
+
+## Run
+The runs behind these figures were recorded by bench only, not by corner and
+commit, and the circuit has changed since, so they cannot be rerun as they
+were.

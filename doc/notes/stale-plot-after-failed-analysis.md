@@ -23,3 +23,7 @@ to values no real measurement can give, and each figure that depends on two
 measures is printed only when both were found. A run of the trim deck at tt
 with its second sweep pointed at a source that does not exist printed
 failed_analyses = 1 and no figures.
+
+## Run
+The run behind this figure was recorded by bench only, not by corner and
+commit, and the bench has changed since, so it cannot be rerun as it was.
