@@ -13,9 +13,9 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl calibration test unit-tests pending review late-ibias offset-mc cell-benches clean
+.PHONY: all setup netlists rtl layout rule-check calibration test unit-tests pending review late-ibias offset-mc cell-benches clean
 
-all: setup netlists rtl
+all: setup netlists rtl layout
 
 setup:
 	@bash scripts/setup.sh
@@ -29,6 +29,15 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# drawn blocks: GDS in build/layout, and the picture in doc/layout
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUTS := input_stage
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
 
 # search logic for d_cosim
 rtl: $(VVP)
@@ -60,7 +69,7 @@ unit-tests:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 # every configuration, then what is still open
-test: all unit-tests
+test: all unit-tests rule-check
 	@set -e; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c -j $(JOBS); \
@@ -85,4 +94,6 @@ cell-benches: all
 clean:
 	rm -rf build
 
-# project check of kit rules LU.b and the wide-line spaces, on its own test layouts
+# the project's own check of kit rules LU.b and the wide-line spaces, on the drawn blocks
+rule-check: layout
+	python3 layout/rule_check.py $(LAYOUTS:%=build/layout/%.gds)

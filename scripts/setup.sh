@@ -14,7 +14,7 @@ fi
 
 # These come with the machine image, not from a registry.
 missing=0
-for tool in ngspice xschem iverilog vvp signoff; do
+for tool in ngspice xschem iverilog vvp klayout signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH" >&2
     missing=1

@@ -203,20 +203,3 @@ N 2020 320 2020 350 {lab=vss}
 N 2020 350 2020 380 {lab=vss}
 C {lab_pin.sym} 2020 380 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {1:3 mirror output, 30 uA into the N tail} 2130 290 0 0 0.2 0.2 {}
-T {estimated wire load} 2560 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 -80 0 0 {name=Cw1
-m=1
-value=20f
-lvs_ignore=open}
-N 2600 -110 2600 -140 {lab=cs_n}
-C {lab_pin.sym} 2600 -140 0 1 {name=l37 sig_type=std_logic lab=cs_n}
-N 2600 -50 2600 -20 {lab=vss}
-C {lab_pin.sym} 2600 -20 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2800 -80 0 0 {name=Cw2
-m=1
-value=20f
-lvs_ignore=open}
-N 2800 -110 2800 -140 {lab=cs_p}
-C {lab_pin.sym} 2800 -140 0 1 {name=l39 sig_type=std_logic lab=cs_p}
-N 2800 -50 2800 -20 {lab=vss}
-C {lab_pin.sym} 2800 -20 0 1 {name=l40 sig_type=std_logic lab=vss}
