@@ -69,7 +69,11 @@ def pcell(name, **params):
     if key not in _pcells:
         # Sizes go in as strings ('2u'). Counts stay integers: via_stack compares
         # its row and column counts with numbers and fails on a string.
-        _pcells[key] = layout.create_cell(name, "SG13_dev", params)
+        cell = layout.create_cell(name, "SG13_dev", params)
+        # A PCell whose code raises comes back empty and KLayout goes on, so stop here.
+        if cell is None or cell.bbox().empty():
+            raise RuntimeError("PCell %s %s drew nothing" % (name, params))
+        _pcells[key] = cell
     return _pcells[key]
 
 
