@@ -30,7 +30,9 @@ returned to mid-supply.
 Figures from `signoff run signoff/dactrimopamp.toml -j 8` on commit 68a510e, which
 ended SIGNOFF OPEN on 2026-12-25 at 01:00 UTC (an earlier run on commit 98b1050
 gave the same table); `make test` and CI run the same command. They are on the
-schematics with estimated wire loads; nothing is drawn yet. The rows of the
+schematics with estimated wire loads; nothing was drawn yet. Since then
+input_stage has been drawn (doc/layout/input_stage.md), every bench simulates
+its extracted netlist, and this table has not been made again. The rows of the
 calibration transient take 3 mismatch samples at each of tt, slow and fast (the
 whole-circuit row 3 at tt only), the rows of the trim bench 20 at each, all with
 fixed seeds; the other rows run each corner once without mismatch. The table is
@@ -117,7 +119,9 @@ make calibration    # one calibration transient at typical: code, residual offse
 make test           # signoff run on every configuration in signoff/, then the open items
 ```
 
-Other targets: `make review` (one DAC step against gm1 and the unit current, and
+Other targets: `make layout` (the GDS of the drawn blocks in build/layout, and
+their pictures in doc/layout), `make rule-check` (the project's own check of kit
+rules LU.b and the wide-line spaces on them), `make review` (one DAC step against gm1 and the unit current, and
 the calibration with ibias 20 us after en), `make late-ibias`, and
 `make cell-benches` (the short decks of the interface cells and the logic under
 d_cosim). Their results are recorded in doc/design_review.rst.
@@ -130,5 +134,6 @@ d_cosim). Their results are recorded in doc/design_review.rst.
 | spice/ | the opamp, the analog part and the whole IP, and the logic's d_cosim wrapper |
 | rtl/ | trim_search in SystemVerilog |
 | benches/ | one ngspice deck for each bench of the sign-off, and benches/cells/ for the cells |
-| signoff/ | the configuration, the locked rows and the pending list |
-| doc/ | design review table, and design failures with their fixes in doc/notes/ |
+| signoff/ | the configurations (the whole IP, and each drawn block on its own), the locked rows and the pending list |
+| layout/ | KLayout scripts of the drawn blocks, and the project's rule check |
+| doc/ | design review table, the drawn blocks in doc/layout/, and design failures with their fixes in doc/notes/ |
