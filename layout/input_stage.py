@@ -1,14 +1,5 @@
 # input_stage: N and P input pairs, their tails and the 1:3 current-switch mirrors
-#
-# Run from the project root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/input_stage.py
-# It writes build/layout/input_stage.gds and the picture doc/layout/input_stage.png.
-#
-# Every row is a list of the kit's MOS PCells. Each region between gates gets a
-# Metal1 stub up to a horizontal Metal2 track of its net above the row, each gate
-# a poly contact and a Metal1 stub down to a track below the row. Tracks reach the
-# tie ring (rails), a vertical Metal3 spine (nets shared by rows) or the cell edge
-# (ports).
+# (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/input_stage.py, from the project root)
 
 import os
 
@@ -22,7 +13,7 @@ PNG = os.path.join(ROOT, "doc", "layout", CELL + ".png")
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
 M1, M2, M3 = (8, 0), (10, 0), (30, 0)
-PIN = {M2: (10, 2), M3: (30, 2)}
+M2_PIN = (10, 2)
 
 # pitches and clearances, um
 TRACK = 0.6          # Metal2 track pitch
@@ -124,6 +115,10 @@ def gate_contact(x1, x2, y_active):
     return y_pad + 0.16
 
 
+# Each region of a row gets a Metal1 stub up to the Metal2 track of its net
+# above the row, and each gate a poly pad and a Metal1 stub down to a track
+# below it. Tracks end on the tie ring (rails), on a Metal3 spine (nets shared by
+# rows) or at the cell edge (ports).
 class Row:
     """Devices side by side, centred on x = 0, with their tracks below (gates) and above (regions)."""
 
@@ -342,12 +337,12 @@ supply("avdd", p_ring_top - RING / 2, edge_top)
 for net, (x, yp) in sorted(port_at.items()):
     if net in RAILS:
         yi = yp + (0.3 if yp == edge_bottom else -0.3)
-        box(PIN[M2], -1.0, min(yp, yi), 1.0, max(yp, yi))
-        top.shapes(layer(PIN[M2])).insert(pya.DText(net, pya.DTrans(0.0, (yp + yi) / 2)))
+        box(M2_PIN, -1.0, min(yp, yi), 1.0, max(yp, yi))
+        top.shapes(layer(M2_PIN)).insert(pya.DText(net, pya.DTrans(0.0, (yp + yi) / 2)))
     else:
         xi = x + (0.6 if x == edge_left else -0.6)
-        box(PIN[M2], min(x, xi), yp - WIRE / 2, max(x, xi), yp + WIRE / 2)
-        top.shapes(layer(PIN[M2])).insert(pya.DText(net, pya.DTrans((x + xi) / 2, yp)))
+        box(M2_PIN, min(x, xi), yp - WIRE / 2, max(x, xi), yp + WIRE / 2)
+        top.shapes(layer(M2_PIN)).insert(pya.DText(net, pya.DTrans((x + xi) / 2, yp)))
 
 
 # output
