@@ -4,16 +4,21 @@
 .include $ROOT/benches/run_mode.inc
 
 * in_p and in_n reach mid-supply through their own S3 and S4, as in
-* calibration. in_p's side has the test offset in series: vtest holds it,
-* eprev adds 1 mV of either sign before the reset so that the decision
-* starts from the rail of the previous one.
+* calibration. in_p's side has the test offset in series: vtest holds it, and
+* eprev adds 1 mV of either sign during the previous decisions, so that the
+* one measured starts from their rail. Each decision is a 16 us slot with the
+* reset in its first microsecond, as the logic runs them; two decisions of the
+* same sign come before the one measured.
+.param previous=2
+vprevious slots 0 {previous}
+rprevious slots 0 1meg
 xdiv avdd 0 mid_ip mid_divider
 xsw_p avdd 0 pin_p pin_n mid_p in_p unused_p cal cal_n input_switches
 xsw_n avdd 0 pin_p pin_n mid_ip unused_n in_n cal cal_n input_switches
 rpin_p pin_p mid 1k
 rpin_n pin_n mid 1k
 vtest mid_x mid_ip dc 0
-vprev prev 0 pwl(0 1 1u 1 1.01u 0)
+vprev prev 0 pulse(1 0 {16u*previous} 10n 10n 1 2)
 eprev mid_p mid_x prev 0 1m
 xdut avdd dvdd 0 in_p in_n out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
 + cal cal_n bias_ok opamp_ctl
@@ -36,6 +41,9 @@ let decided = 0
 let count = 0
 let flip_from_low = 0
 let flip_from_high = 0
+let slots = 0
+let sample = 0
+let stop = 0
 
 * calibration mode, code 64
 op
@@ -61,22 +69,25 @@ if balance = -1
   let failed = failed + 1
 end
 
-* Decision by transient: reset from 1 us to 2 us, cmp read 13 us after the
-* reset falls, where the logic's two-stage synchroniser samples it. Each
-* direction is bisected to 1 uV over 0.4 mV around the balance.
-alter vrst pwl = [ 0 0 0.999u 0 1u 1.2 1.999u 1.2 2u 0 ]
+* Decision by transient: cmp is read 13 us after the last reset falls, where
+* the logic's two-stage synchroniser samples it. Each direction is bisected to
+* 1.6 uV over 0.4 mV around the balance.
+let slots = v(slots)[0]
+let sample = 16u*slots + 14u
+alter @vrst[pulse] = [ 1.2 0 1u 1n 1n 15u 16u ]
 foreach start -1m 1m
   alter eprev gain = $start
   let low = balance - 0.2m
   let high = balance + 0.2m
   let count = 0
-  while count < 9
+  while count < 8
     let middle = (low + high)/2
     alter vtest dc = $&middle
     destroy all
-    tran 10n 15u
+    let stop = sample + 0.1u
+    tran 10n $&stop
     let decided = -1
-    meas tran decided find v(cmp) at=15u
+    meas tran decided find v(cmp) at=$&sample
     if decided < -0.5
       let failed = failed + 1
     end
