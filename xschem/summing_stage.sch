@@ -222,47 +222,3 @@ W 160u keeps Vdsat at 0.19 V at fast, 30 uA} 1110 -380 0 0 0.2 0.2 {}
 T {one tenth of MN9,
 fed 3 uA} 760 -330 0 0 0.2 0.2 {}
 T {same as MN10} 130 -380 0 0 0.2 0.2 {}
-
-T {wire loads, estimated} 1400 -880 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1440 -800 0 0 {name=Cw1
-m=1
-value=60f
-lvs_ignore=open}
-C {devices/capa.sym} 1520 -800 0 0 {name=Cw2
-m=1
-value=60f
-lvs_ignore=open}
-C {devices/capa.sym} 1600 -800 0 0 {name=Cw3
-m=1
-value=60f
-lvs_ignore=open}
-C {devices/capa.sym} 1680 -800 0 0 {name=Cw4
-m=1
-value=60f
-lvs_ignore=open}
-C {devices/capa.sym} 1760 -800 0 0 {name=Cw5
-m=1
-value=20f
-lvs_ignore=open}
-C {devices/capa.sym} 1840 -800 0 0 {name=Cw6
-m=1
-value=20f
-lvs_ignore=open}
-C {devices/capa.sym} 1920 -800 0 0 {name=Cw7
-m=1
-value=40f
-lvs_ignore=open}
-C {devices/capa.sym} 2000 -800 0 0 {name=Cw8
-m=1
-value=20f
-lvs_ignore=open}
-C {lab_pin.sym} 1440 -830 0 0 {name=l11 sig_type=std_logic lab=ntop_a}
-C {lab_pin.sym} 1520 -830 0 0 {name=l12 sig_type=std_logic lab=ntop_b}
-C {lab_pin.sym} 1600 -830 0 0 {name=l13 sig_type=std_logic lab=nbot_a}
-C {lab_pin.sym} 1680 -830 0 0 {name=l14 sig_type=std_logic lab=nbot_b}
-C {lab_pin.sym} 1760 -830 0 0 {name=l15 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1840 -830 0 0 {name=l16 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1920 -830 0 0 {name=l17 sig_type=std_logic lab=gmir}
-C {lab_pin.sym} 2000 -830 0 0 {name=l18 sig_type=std_logic lab=fcs}
-N 1440 -770 2000 -770 {lab=vss}
-C {lab_pin.sym} 2000 -770 0 1 {name=l19 sig_type=std_logic lab=vss}
