@@ -32,7 +32,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # drawn blocks: GDS in build/layout, and the picture in doc/layout
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-LAYOUTS := input_stage
+LAYOUTS := input_stage summing_stage
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
