@@ -31,8 +31,8 @@ Figures from `signoff run signoff/dactrimopamp.toml -j 8` on commit 68a510e, whi
 ended SIGNOFF OPEN on 2026-12-25 at 01:00 UTC (an earlier run on commit 98b1050
 gave the same table); `make test` and CI run the same command. They are on the
 schematics with estimated wire loads; nothing was drawn yet. Since then
-input_stage has been drawn (doc/layout/input_stage.md), every bench simulates
-its extracted netlist, and this table has not been made again. The rows of the
+input_stage and summing_stage have been drawn (doc/layout/), every bench
+simulates their extracted netlists, and this table has not been made again. The rows of the
 calibration transient take 3 mismatch samples at each of tt, slow and fast (the
 whole-circuit row 3 at tt only), the rows of the trim bench 20 at each, all with
 fixed seeds; the other rows run each corner once without mismatch. The table is
