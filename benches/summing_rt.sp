@@ -1,4 +1,4 @@
-* summing_rt: transresistance of summing_stage from the pair currents to the output gates
+* summing_rt: offset and transresistance of summing_stage fed as the input pairs feed it
 vavdd avdd 0 {vdd}
 
 * bias from a 1 uA reference, with the devices and currents of bias_network
@@ -59,11 +59,14 @@ vhold hold 0 {vdd-1}
 
 .control
 set num_threads=1
+
+* An analysis that fails leaves the plot before it current, so each one after
+* the first starts from destroy all and a failed one leaves nothing to read.
 op
 let level = v(vqp)
-let idle = v(avdd)
 if length(level) = 1
   alter vhold dc = level
+  destroy all
   op
   let gp_v = v(gp)
   let gn_v = v(gn)
@@ -73,6 +76,7 @@ if length(level) = 1
     echo "gn_v = $&gn_v"
     echo "offset_mv = $&offset_mv"
   end
+  destroy all
   ac lin 1 10 10
   let rt = mag(v(gp))
   if length(rt) = 1
