@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl layout rule-check calibration test unit-tests pending review late-ibias offset-mc cell-benches clean
+.PHONY: all setup netlists rtl layout rule-check calibration test unit-tests pending review late-ibias offset-mc margins cell-benches clean
 
 all: setup netlists rtl layout
 
@@ -63,6 +63,11 @@ late-ibias: all
 offset-mc: all
 	signoff sim $(CONFIG) offset --corner tt,slow,fast --samples 200 -j $(JOBS) --out build/offset-mc
 	python3 scripts/offset_summary.py build/offset-mc/spec/offset 200
+
+# Vds - Vdsat of the signal path at fast and slow; the device probes need the
+# schematics, since extracted devices are renumbered
+margins: all
+	signoff sim $(CONFIG) margins --corner fast,slow --samples 0 --schematic
 
 # the project's own measurements and checks
 unit-tests:

@@ -15,3 +15,7 @@ eservo inn cm outb mid 1
 * A 1 TOhm shunt from every node to ground helps Newton along the sweeps; it
 * draws at most 3.6 pA from a node.
 .option rshunt=1e12
+
+* The AC operating points on extracted netlists need more Newton iterations
+* than the default 100, even from the sweep's solution.
+.option itl1=1000
