@@ -13,9 +13,9 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl layout rule-check calibration test unit-tests pending review late-ibias offset-mc margins cell-benches clean
+.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias offset-mc margins cell-benches clean
 
-all: setup netlists rtl layout
+all: setup netlists rtl layout extracted
 
 setup:
 	@bash scripts/setup.sh
@@ -100,5 +100,13 @@ clean:
 	rm -rf build
 
 # the project's own check of kit rules LU.b and the wide-line spaces, on the drawn blocks
+# Magic's extraction with each device's parallel fingers merged, which the
+# benches of the whole IP simulate (layout/merge_fingers.py says why)
+extracted: layout netlists
+	@set -e; for c in $(LAYOUTS); do \
+	  signoff extract signoff/$$c.toml $$c; \
+	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; \
+	done
+
 rule-check: layout
 	python3 layout/rule_check.py $(LAYOUTS:%=build/layout/%.gds)

@@ -9,9 +9,14 @@ xdut avdd dvdd 0 cm inn out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 co
 + cal cal_n bias_ok opamp_ctl
 rload out mid 10k
 cload out mid 100p
-rservo out outlp 1k
-cservo outlp 0 1
-eservo inn cm outlp mid 1
+* The servo has no capacitor: a DC analysis needs none, and when Newton fails
+* the transient operating point that ngspice falls back on then settles the
+* loop instead of holding it open.
+eservo inn cm out mid 1
+
+* A 1 TOhm shunt from every node to ground lets Newton converge at slow, as in
+* the trim bench; it moves the offset by well under 1 nV.
+.option rshunt=1e12 klu
 
 .control
 set num_threads=1

@@ -13,14 +13,14 @@ xdut avdd dvdd 0 cm inn out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 co
 + cal cal_n bias_ok opamp_ctl
 rload out mid 10k
 cload out mid 100p
-rservo out outlp 1k
-cservo outlp 0 1
-eservo inn cm outlp mid 1
+* The servo has no capacitor: a DC analysis needs none, and when Newton fails
+* the transient operating point that ngspice falls back on then settles the
+* loop instead of holding it open.
+eservo inn cm out mid 1
 
 * A 1 TOhm shunt from every node to ground lets Newton converge at each point of
 * the sweeps to the rails; without it some mismatch samples at slow stall near
-* the hand-over of the input pairs although the curve is smooth there. It moves
-* outlp by 1 nV through the 1 kOhm servo resistor.
+* the hand-over of the input pairs although the curve is smooth there.
 .option rshunt=1e12
 
 .control

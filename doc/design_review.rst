@@ -1,12 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had no part in it, each
-working concrete cases through it by hand. Their findings reduce to the eight
-below. Every fix is in the design; the last column says which test or run covers
-each finding and what it gave. Runs named ``make review`` and ``make late-ibias``
-are single runs at typical without mismatch, outside CI; ``signoff run`` is the
-whole sign-off run that CI makes.
+The plan, and every later change to the architecture, was read before it was
+simulated by a reviewer who had no part in it and who got the requirements
+and the plan. The tables keep the failing case of each finding, its severity,
+the fix or the reason for none, and the test or run that covers it with its
+result. ``signoff run`` is the whole sign-off run that CI makes; ``signoff
+sim`` runs are single benches outside CI. A run names its corner, and the
+commit whose netlists it simulated.
+
+Plan of the architecture
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -23,76 +27,244 @@ whole sign-off run that CI makes.
        gm1 = 100 uS, against the 0.35 mV limit.
      - high
      - Unit of 12.5 nA, so a step is 0.25 mV and the span ±15.9 mV.
-     - ``make review`` (dac_review, tt): step from code 63 to 64 0.265 mV,
-       gm1 96.3 uS, unit 12.85 nA, step x gm1 / unit 1.99. trim bench at tt
-       without mismatch: largest step 0.265 mV.
+     - {{DAC1}}
    * - 2
      - An always-on half-unit cell shifts trial and applied levels alike, so the
        search truncates. With a 0.25 mV step and +0.36 mV offset it ends 0.235 mV
        off, and the budget term grows to a whole step.
      - high
      - The half-unit cell is steered by cal: to the mirror side during the
-       search, to the output side in run. Each threshold then lies 0.53 of a
+       search, to the output side in run. Each threshold then lies about half a
        step below its applied level.
-     - trim bench in ``signoff run`` on commit 98b1050, tt samples 1 to 3:
-       residuals of 0.12, 0.24 and 0.05 of a step. The logic bench with a modelled offset and the
-       noiseless model are not built yet.
+     - {{DAC2}}
    * - 3
      - level_down's first inverter sits at its threshold in run, because out
        rests at mid-supply. It would add about 100 uA to the quiescent current.
      - high
      - The comparator copy is powered only while cal is high, with its input
        node held high while off.
-     - quiescent bench in ``signoff run`` on commit 98b1050, tt, without
-       mismatch: level_down_na = 0.001 nA in
-       run, iq 146.2 uA.
+     - {{IQ}}
    * - 4
      - If ibias arrives after en, the first decisions see an unbiased amplifier
-       whose output rests at mid-supply, and the search can end two codes off
-       while ready still rises.
+       whose output rests at mid-supply. With +2 mV of offset and bit 6 wrong the
+       search can end about eight codes (2.1 mV) off while ready still rises.
      - medium
      - bias_ok from a mirrored ibias leg holds the settle slot.
-     - ``make late-ibias`` (calibration, tt, ibias 20 us after en): ready
-       149.5 us after en (131.5 us with ibias on time), code 64, residual
-       0.083 mV, settled in 150.4 us. The logic bench holding bias_ok low is not
-       built yet.
+     - {{LATE}}
    * - 5
      - level_up is weakest at avdd 3.6 V, dvdd 1.08 V, ss, -40 C, where a
        shifter sized at 3.0 V does not flip.
      - medium
-     - 6 um pull-down devices, three times the cross-coupled PMOS current at
-       that crossing. The second pull-down is driven by a local inverter on
-       dvdd, so the logic's output cell drives only gates and never sinks the
-       switching current.
-     - ``make cell-benches`` (level_up deck, input through sg13g2_buf_1,
-       outputs loaded like cal and cal_n) on commit f80df30: switches at that
-       crossing, delays 1.14 ns (y rising) and 0.74 ns (y falling), static
-       current below 0.01 nA. The deck sets the ss model parameters on top of
-       the typical section.
+     - 6 um pull-downs, three times the cross-coupled PMOS current at that
+       crossing (and see finding 14).
+     - ``make cell-benches`` (level_up deck, driven by sg13g2_buf_1), commit
+       f80df30: at avdd 3.6 V, dvdd 1.08 V, ss, -40 C, y rises in 1.14 ns and
+       falls in 0.74 ns, y_n in 1.21 and 0.67 ns. At tt 1.01 and 0.50 ns.
    * - 6
      - gm2 from a small Iq puts the output NMOS gate near 0.45 V at ff and
        125 C, which leaves no room for the folding source and cascode under it.
      - medium
-     - Iq 60 uA, output devices sized for a Vgs of at least 0.65 V at fast.
-     - Not run yet: the operating-point margins at fast. The openloop bench runs
-       at fast in ``signoff run``.
+     - Output NMOS sized for 0.63 V of Vgs at fast, output PMOS 80u/1u for
+       0.71 V of Vsg, cascodes for 0.15 V of Vdsat (see finding 16).
+     - ``make margins`` on commit 4c68298, fast and slow: {{MARGINS}}
    * - 7
      - With 20 uA folding sources the PMOS pair's 4x tail at the lower rail cuts
        off the branch that feeds the floating source, and the unity-gain
        frequency collapses near the rail.
      - high
-     - Folding sources of 30 uA, summing stage 60 uA.
-     - ``signoff run`` on commit 98b1050 (openloop bench at tt, without
-       mismatch), common mode 0 V and 3.3 V: code 0 0.852 and 0.874 MHz, code 64
-       0.853 and 0.879 MHz, code 127 0.853 and 0.883 MHz; ratio over all codes
-       and 13 common modes 1.162. At slow the same bench gave no value: its
-       operating points below a common mode of 1.25 V do not converge, so the
-       row is open there (signoff/pending).
+     - Folding sources of 30 uA, and a floating-source PMOS (M25) of 2u/1u so
+       that its NMOS stays on down to the 8 uA left at the lower rail
+       (note: floating current source cut off in the hand-over).
+     - {{UGF}}
    * - 8
      - A unit current fixed by ibias cannot hold both DAC rows at the crossings:
        slow and hot gives a 0.36 mV step, fast and cold a 12.07 mV span.
      - medium
-     - Unit current from a replica of the input devices, following gm1 within
-       ±10 %.
-     - Not built yet: the unit current still comes from ibias through a mirror.
-       The trim bench at ss 125 C and ff -40 C has not been run.
+     - Unit current from a replica of the input devices, following gm1.
+     - {{DAC8}}
+
+Review of the first whole circuit
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 9
+     - The untrimmed offset was 4.4 mV rms over 60 samples (largest 9.6 mV)
+       against a 1.5 mV budget, mostly from the folding sources MN9/MN10 and
+       the top mirror MP5/MP6. The smallest span was 3.2 sigma away, so 0.1 to
+       1 % of parts could not be trimmed.
+     - high
+     - Folding sources 160u/8u and top mirror 100u/4u with their own 8 um diode
+       (note: summing stage dominated the untrimmed offset).
+     - ``make offset-mc`` (200 samples at each corner, DC operating points):
+       {{OFFSETMC}}
+   * - 10
+     - dac_step was 0.409 mV at fast and 0.433 mV at ss, 125 C, 3.0 V; the
+       unit mirrored ibias, and the major carry added 0.11 step (1 sigma).
+     - high
+     - Unit current from the gm1 replica, units as separate instances.
+     - {{DAC10}}
+   * - 11
+     - Phase margin was shown at mid-supply and code 64 only.
+     - medium
+     - The stability bench takes the least margin over 36 to 39 common modes
+       (each rail, 50 mV from each, every 0.1 V, so the hand-over too) and
+       codes 0, 64 and 127, each reached by a DC sweep from mid-supply.
+     - {{PM}}
+   * - 12
+     - The openloop bench gave no value at slow below 1.25 V of common mode.
+     - medium
+     - Each point is reached by a DC sweep from mid-supply and handed to the
+       AC analysis as nodesets (note: AC analyses could not start near the
+       rails at slow).
+     - {{UGF12}}
+   * - 13
+     - The decision threshold rides on level_down's threshold over the gain;
+       at 64 dB a 100 mV error moves it 0.06 mV.
+     - medium
+     - DC gain above 90 dB at every corner (findings 6 and 16). A comparator
+       bench measures the threshold.
+     - {{CMP}}
+   * - 14
+     - level_up took its switching current from the logic's output, hidden by
+       the benches' 1 kOhm drivers.
+     - medium
+     - A local inverter on dvdd (sg13_lv devices) drives the second pull-down;
+       benches drive every control line through sg13g2_buf_1.
+     - ``make cell-benches``, commit f80df30: the old level_up in the new deck
+       still flipped at ss, -40 C, but a rose to 0.10 V while the buffer sank
+       its current and y fell in 1.51 ns; the new one falls in 0.74 ns and
+       draws at most 0.0023 nA from dvdd.
+   * - 15
+     - The schematics were grids of lone devices joined by labels.
+     - low
+     - Every schematic this work touched is drawn with its stacks, pairs and
+       mirrors wired: level_up, input_stage, summing_stage, output_stage and
+       trim_dac by hand, bias_network typed out by draw_bias_network.py as one
+       column a leg.
+     - Read as SVG renders of each schematic. level_down, input_switches and
+       mid_divider were not touched and are not yet redrawn.
+
+Review of the offset, DAC and level-shifter change
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 16
+     - With long diodes for vcn and vcp, at ff, 125 C, 3.6 V MN12 and MP8
+       leave saturation and the gain falls back to about 64 dB.
+     - high
+     - Dense short diodes for the cascode biases, wider cascodes, output PMOS
+       80u/1u (note: cascodes out of saturation at the fast corner).
+     - ``make margins`` and the openloop bench: see findings 6 and 12.
+   * - 17
+     - The kit's width mismatch is 3 nm per instance and is not scaled by m, so
+       m= DAC cells leave the major-carry sigma near 20 % of a step.
+     - high
+     - One instance per unit, typed out by a script.
+     - {{DAC17}}
+   * - 18
+     - The replica's step error ignored its mirrors (4.2 % per part), and the
+       rppd corners scale the step from 0.891 to 1.123.
+     - medium
+     - Long mirrors in the replica, step centred at 0.25 mV.
+     - {{DAC18}}
+   * - 19
+     - The wider top mirror puts 2 pF on gmir, a pole-zero pair near 12.5 MHz,
+       5.4 MHz at the lower rail with code 0 at fast.
+     - low
+     - None needed while the margin holds 50 deg; the Miller switches were made
+       smaller (NMOS 2u, PMOS 4u) for about 2 deg more.
+     - See finding 11.
+
+Review of a separate comparator stage (not adopted)
+----------------------------------------------------
+
+The first comparator bench started each decision from a DC operating point
+with the Miller capacitors' plates floating, and showed +0.53 and -0.85 mV of
+threshold at tt. A separate comparator stage was planned against it and
+reviewed. The review showed that the diagnosis could not explain the
+figures, and a later bench that runs the previous decisions as real 16 us
+slots from a reset state gave 0.012 mV at tt (see finding 13), so the plan
+was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 20
+     - The coupling of out's recovery through Cgd that the plan blamed is worth
+       10 to 24 uV, 30 to 80 times less than measured.
+     - medium
+     - Find the cause first.
+     - ``signoff sim ... comparator`` variants at tt on the netlists of commit
+       4c68298: no load at all, +0.54 and -0.88 mV; Miller capacitors shrunk to
+       5u x 5u, +0.008 and -0.015 mV. The memory sat in the Miller plates as the
+       DC operating point left them (note: comparator bench started from a DC
+       operating point).
+   * - 21
+     - The vqp and vqn replicas at 5 uA add 8 uA in run.
+     - low
+     - Budget corrected: 5 uA replicas are kept, since the reset pushes the
+       right branch's currents into them.
+     - {{IQ21}}
+   * - 22
+     - At the end of calibration the output stage turns on with its gates at
+       the last decision's extreme, a rail glitch and milliamps for 1 to 2 us.
+     - low
+     - None: it applies to the stage that was not built. In the design as built
+       the output stage drives out through calibration and Sm closes on bit 0's
+       charge, which the settling row covers.
+     - {{SETTLE}}
+   * - 23
+     - A Miller plate that starts outside the rails stays on its Sm clamp and
+       pushes about 20 uV into later decisions.
+     - low
+     - Covered by the comparator bench's previous decisions and the
+       calibration transients.
+     - See finding 13 and the calibration rows.
+
+Review of Miller switches closed in the reset cycle (not adopted)
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 24
+     - With the plates tied to out in the reset cycle the output sees its gates
+       through Cm and recovers with a 3 us time constant, so the memory stays.
+     - medium
+     - Tie each plate to its own gate instead. Tried: 0.013 mV at tt against
+       0.012 mV without it, so it was not adopted.
+     - ``signoff sim ... comparator --corner tt`` on the netlists of commit
+       4c68298 with and without plate switches.
+   * - 25
+     - Every rst rise would give a milliamp pulse and forward-biased junctions.
+     - low
+     - Not adopted (finding 24).
+     - None.
