@@ -16,7 +16,7 @@ eservo inn cm out mid 1
 
 * A 1 TOhm shunt from every node to ground lets Newton converge at slow, as in
 * the trim bench; it moves the offset by well under 1 nV.
-.option rshunt=1e12 klu
+.option rshunt=1e12
 
 .control
 set num_threads=1
