@@ -23,8 +23,7 @@ let low = 0
 let half = 0
 let above = 0
 
-* Before the second operating point the older plots are destroyed, so a failed
-* one leaves only the const plot: got stays 0 and no figure is printed.
+* older plots destroyed, so a failed operating point leaves got at 0
 op
 let got = v(avdd)
 if got = 0

@@ -3,10 +3,9 @@
 .include $ROOT/spice/opamp_ctl.spice
 .include $ROOT/benches/run_mode.inc
 
-* amplifier with its full load; a DC servo holds out at mid-supply
-* The servo drives in_n, so the offset reads v(inn) - v(cm).
-* The common mode follows a sweep variable s: mid-supply at s = 0, avss at
-* s = 1 and avdd at s = -1, so that a DC sweep from 0 walks to either rail.
+* amplifier with its full load; a servo on in_n holds out at mid-supply
+* The common mode is mid-supply at s = 0, avss at s = 1 and avdd at s = -1,
+* so a DC sweep from 0 walks to either rail.
 vsweep s 0 0
 bcm cm 0 v={vdd/2}*(1 - v(s))
 xdut avdd dvdd 0 cm inn out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
@@ -18,16 +17,14 @@ cload out mid 100p
 * loop instead of holding it open.
 eservo inn cm out mid 1
 
-* A 1 TOhm shunt from every node to ground lets Newton converge at each point of
-* the sweeps to the rails; without it some mismatch samples at slow stall near
-* the hand-over of the input pairs although the curve is smooth there.
+* A 1 TOhm shunt on every node lets the sweeps to the rails converge at slow.
 .option rshunt=1e12
 
 .control
 set num_threads=1
 
-* Vectors made before the first analysis live in the const plot and
-* keep their values across the analyses below.
+* Vectors made before the first analysis live in the const plot and survive
+* the analyses below.
 let failed = 0
 let got = 0
 let logic = 0
@@ -53,10 +50,8 @@ let offset = vector(128)
 let low_rail_cm = 0
 let high_rail_cm = 0
 
-* Every analysis below starts with the older plots destroyed. One that fails
-* then leaves only the const plot, where v(avdd) and v(cm) do not exist, so got
-* stays 0 and the analysis counts as failed instead of being read from the one
-* before it. The figures are printed only when no analysis failed.
+* Each analysis starts with the older plots destroyed, so a failed one leaves
+* got at 0 instead of the figures of the one before.
 
 * run mode at code 64, as run_mode.inc sets it, to read the dvdd level
 destroy all
@@ -96,9 +91,8 @@ while trial >= 1
 end
 
 * DAC steps, run mode, mid-supply
-* A binary DAC's step from c to c+1 depends only on the lowest zero bit of c, as
-* long as the summing nodes hold still, which the servo sees to. So each of the
-* seven carries is measured where it first occurs (2^k - 1 to 2^k).
+* A step from c to c+1 depends only on the lowest zero bit of c, so each of
+* the seven carries is measured where it first occurs (2^k - 1 to 2^k).
 alter vcal dc = 0
 foreach number 0 1 2 3 4 7 8 15 16 31 32 63 64 127
   let setting = $number
@@ -155,11 +149,9 @@ let residual = abs(v(inn) - v(cm))*1000
 let residual_steps = residual/step
 
 * offsets at the two rails, same code
-* An operating point taken cold at a rail can fail or land on a false state; the
-* first point of a DC sweep is an operating point and each later point starts
-* from the one before. So each rail is reached by its own sweep of 100 steps
-* from mid-supply, where the operating point is found. A sweep cut short has
-* fewer than 101 points and counts as failed.
+* A cold operating point at a rail can fail or land on a false state, so each
+* rail is reached by a sweep of 100 steps from mid-supply; a sweep cut short
+* counts as failed.
 destroy all
 let got = 0
 dc vsweep 0 1 0.01
