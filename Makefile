@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias offset-mc margins cell-benches clean
+.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias offset-mc margins crossings cell-benches clean
 
 all: setup netlists rtl layout extracted
 
@@ -110,3 +110,8 @@ extracted: layout netlists
 
 rule-check: layout
 	python3 layout/rule_check.py $(LAYOUTS:%=build/layout/%.gds)
+
+# the specification's crossings, once outside CI (signoff/crossings/crossings.toml)
+CROSSINGS := slow_hot,fast_cold,fast_hot_low,ss_bcs,ff_wcs
+crossings: all
+	signoff sim signoff/crossings/crossings.toml swing margins comparator stability trim --corner $(CROSSINGS) --samples 0 --schematic -j $(JOBS) --out build/crossings

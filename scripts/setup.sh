@@ -12,6 +12,11 @@ if ((${#packages[@]})); then
   apt-get install -y -q "${packages[@]}"
 fi
 
+# The rule check reads GDS with KLayout's Python module.
+if ! python3 -c "import klayout.db" 2>/dev/null; then
+  python3 -m pip install --quiet klayout
+fi
+
 # These come with the machine image, not from a registry.
 missing=0
 for tool in ngspice xschem iverilog vvp klayout signoff; do
