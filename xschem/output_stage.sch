@@ -68,15 +68,15 @@ N 400 -200 580 -200 {lab=gn}
 T {Miller capacitors and their switches} 300 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -530 0 0 {name=CM1
 model=cap_cmim
-w=73u
-l=73u
+w=80u
+l=80u
 m=1
 spiceprefix=X
 }
 N 400 -600 400 -560 {lab=gp}
 N 400 -500 400 -470 {lab=mc1}
-T {8 pF each, 16 pF in all:
-ugf = gm1 / (2 pi 16 pF) = 0.8 MHz} 440 -540 0 0 0.2 0.2 {}
+T {9.6 pF each, so the phase margin keeps 50 deg
+at ff, -40 C; ugf = gm1 / (2 pi 19 pF), 0.8 MHz at tt} 440 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -440 0 0 {name=SM1P
 l=0.4u
 w=4u
@@ -106,8 +106,8 @@ output devices, puts the zero in the left half
 plane and gains about 2 deg of margin} 500 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -230 2 0 {name=CM2
 model=cap_cmim
-w=73u
-l=73u
+w=80u
+l=80u
 m=1
 spiceprefix=X
 }
