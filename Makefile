@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias offset-mc margins crossings cell-benches clean
+.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc margins crossings cell-benches clean
 
 all: setup netlists rtl layout extracted
 
@@ -60,6 +60,12 @@ late-ibias: all
 	signoff sim $(CONFIG) calibration --corner tt --samples 0 --at ibias_delay=20u
 
 # 200 mismatch samples of untrimmed offset and trim span at each corner
+# initial guesses for the operating points of the benches, from one at typical
+nodesets: all
+	signoff sim $(CONFIG) nodesets --corner tt,slow,fast -j 3 --out build/nodesets
+	python3 scripts/write_nodesets.py $(foreach c,tt slow fast,build/nodesets/spec/nodesets/$(c)/nodes.txt) \
+	  benches/nodesets.inc
+
 offset-mc: all
 	signoff sim $(CONFIG) offset --corner tt,slow,fast --samples 200 -j $(JOBS) --out build/offset-mc
 	python3 scripts/offset_summary.py build/offset-mc/spec/offset 200

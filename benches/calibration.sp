@@ -32,9 +32,13 @@ rload out mid 10k
 cload out mid 100p
 
 .option method=gear reltol=1e-4
+* KLU: with Sparse 1.3 the matrix filled in 2.5-fold at ss, -40 C and a
+* calibration there took over 15 minutes (note: matrix fill-in at cold)
+.option klu
 .control
 set num_threads=1
 save v(dvdd) v(out) v(inp) v(ready) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(en)
++ v(xdut.xanalog.xamp.xamp.vu)
 tran 20n 240u
 
 * final code, read from the trim pins
@@ -71,12 +75,24 @@ end
 let tready = -1
 meas tran tready when v(ready)=vh rise=1
 
+* start-up of the DAC reference: when its gate line vu last comes within 1 mV
+* of its final level (about 1 % of the unit current), from en
+let vu_final = -1
+meas tran vu_final avg v(xdut.xanalog.xamp.xamp.vu) from=230u to=240u
+let vu_off = abs(v(xdut.xanalog.xamp.xamp.vu) - vu_final)
+let tref = -1
+meas tran tref when vu_off=1m cross=last
+
 if unread = 0
   echo "code = $&code"
 end
 if tready > 0
   let ready = (tready - 2u)*1e6
   echo "ready_us = $&ready"
+end
+if tref > 0
+  let reference = (tref - 2u)*1e6
+  echo "reference_ready_us = $&reference"
 end
 if vos < 1
   let residual = abs(vos)*1000

@@ -27,6 +27,9 @@ rload out mid 10k
 cload out mid 100p
 ccmp cmp 0 5f
 
+
+* initial guesses, after the last element (see nodesets.inc)
+.include $ROOT/benches/nodesets.inc
 .control
 set num_threads=1
 let failed = 0
@@ -48,7 +51,8 @@ let stop = 0
 * calibration mode, code 64
 op
 let logic = v(dvdd)
-alter vcal dc = $&logic
+alterparam s_cal = 1
+reset
 alter eprev gain = 0
 destroy all
 

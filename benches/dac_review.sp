@@ -14,6 +14,9 @@ cload out mid 100p
 * loop instead of holding it open.
 eservo inn cm out mid 1
 
+
+* initial guesses, after the last element (see nodesets.inc)
+.include $ROOT/benches/nodesets.inc
 .control
 set num_threads=1
 let failed = 0
@@ -33,13 +36,14 @@ end
 let logic = v(dvdd)
 let at64 = v(inn)
 let gm1 = @n.xdut.xamp.xin.xmn1.nsg13_hv_nmos[gm] + @n.xdut.xamp.xin.xmp1.nsg13_hv_pmos[gm]
-let unit = abs(@n.xdut.xamp.xdac.xpu0.nsg13_hv_pmos[ids])
+let unit = abs(@n.xdut.xamp.xdac.xpu0_9.nsg13_hv_pmos[ids])
 
 * code 63; older plots destroyed, so a failed operating point leaves got at 0
-alter vc6 dc = 0
-foreach source vc5 vc4 vc3 vc2 vc1 vc0
-  alter $source dc = $&logic
+alterparam s_c6 = 0
+foreach line c5 c4 c3 c2 c1 c0
+  alterparam s_$line = 1
 end
+reset
 destroy all
 let got = 0
 op

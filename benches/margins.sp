@@ -17,6 +17,9 @@ cload out mid 100p
 eservo inn cm out mid 1
 .option rshunt=1e12
 
+
+* initial guesses, after the last element (see nodesets.inc)
+.include $ROOT/benches/nodesets.inc
 .control
 set num_threads=1
 set width=400

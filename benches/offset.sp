@@ -18,6 +18,9 @@ eservo inn cm out mid 1
 * the trim bench; it moves the offset by well under 1 nV.
 .option rshunt=1e12
 
+
+* initial guesses, after the last element (see nodesets.inc)
+.include $ROOT/benches/nodesets.inc
 .control
 set num_threads=1
 let failed = 0
@@ -38,7 +41,8 @@ let logic = v(dvdd)
 let at64 = (v(inn) - v(cm))*1000
 
 * code 0; a failed operating point leaves only the const plot, so got stays 0
-alter vc6 dc = 0
+alterparam s_c6 = 0
+reset
 destroy all
 let got = 0
 op
@@ -49,9 +53,10 @@ end
 let at0 = (v(inn) - v(cm))*1000
 
 * code 127
-foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
-  alter $source dc = $&logic
+foreach line c6 c5 c4 c3 c2 c1 c0
+  alterparam s_$line = 1
 end
+reset
 destroy all
 let got = 0
 op

@@ -26,6 +26,9 @@ xdut avdd dvdd 0 inp out out ibias clk en ready trim6 trim5 trim4 trim3 trim2 tr
 rload out mid 10k
 cload out mid 100p
 
+* KLU: with Sparse 1.3 the matrix filled in 2.5-fold at ss, -40 C and a
+* calibration there took over 15 minutes (note: matrix fill-in at cold)
+.option klu
 .control
 set num_threads=1
 save i(vavdd) v(ready) v(dvdd)

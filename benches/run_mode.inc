@@ -11,15 +11,18 @@ rref avdd ibias 100meg
 * logic outputs
 * Each source stands for a flip-flop and drives its line through a kit buffer
 * on dvdd, as the logic will.
-vcal cal_d 0 0
+* A DC bench moves cal and the code with alterparam and reset, not alter, so
+* that the level shifters' guesses in nodesets.inc follow the state it sets.
+.param s_cal=0 s_c6=1 s_c5=0 s_c4=0 s_c3=0 s_c2=0 s_c1=0 s_c0=0
+vcal cal_d 0 {s_cal*dvdd}
 vrst rst_d 0 0
-vc6 code_d6 0 {dvdd}
-vc5 code_d5 0 0
-vc4 code_d4 0 0
-vc3 code_d3 0 0
-vc2 code_d2 0 0
-vc1 code_d1 0 0
-vc0 code_d0 0 0
+vc6 code_d6 0 {s_c6*dvdd}
+vc5 code_d5 0 {s_c5*dvdd}
+vc4 code_d4 0 {s_c4*dvdd}
+vc3 code_d3 0 {s_c3*dvdd}
+vc2 code_d2 0 {s_c2*dvdd}
+vc1 code_d1 0 {s_c1*dvdd}
+vc0 code_d0 0 {s_c0*dvdd}
 xbuf_cal cal_l cal_d dvdd 0 sg13g2_buf_1
 xbuf_rst rst_l rst_d dvdd 0 sg13g2_buf_1
 xbuf_c6 code_l6 code_d6 dvdd 0 sg13g2_buf_1
@@ -29,3 +32,4 @@ xbuf_c3 code_l3 code_d3 dvdd 0 sg13g2_buf_1
 xbuf_c2 code_l2 code_d2 dvdd 0 sg13g2_buf_1
 xbuf_c1 code_l1 code_d1 dvdd 0 sg13g2_buf_1
 xbuf_c0 code_l0 code_d0 dvdd 0 sg13g2_buf_1
+

@@ -20,6 +20,9 @@ eservo inn cm out mid 1
 * A 1 TOhm shunt on every node lets the sweeps to the rails converge at slow.
 .option rshunt=1e12
 
+
+* initial guesses, after the last element (see nodesets.inc)
+.include $ROOT/benches/nodesets.inc
 .control
 set num_threads=1
 
@@ -64,18 +67,19 @@ end
 let logic = v(dvdd)
 
 * search: the trial bit stays while the offset seen in cal is still positive
-alter vcal dc = $&logic
+alterparam s_cal = 1
 while trial >= 1
   let try = code + trial
   let bit = 64
-  foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
+  foreach line c6 c5 c4 c3 c2 c1 c0
     let level = 0
     if floor(try/bit) % 2 = 1
-      let level = logic
+      let level = 1
     end
-    alter $source dc = $&level
+    alterparam s_$line = $&level
     let bit = bit/2
   end
+  reset
   destroy all
   let got = 0
   op
@@ -93,18 +97,19 @@ end
 * DAC steps, run mode, mid-supply
 * A step from c to c+1 depends only on the lowest zero bit of c, so each of
 * the seven carries is measured where it first occurs (2^k - 1 to 2^k).
-alter vcal dc = 0
+alterparam s_cal = 0
 foreach number 0 1 2 3 4 7 8 15 16 31 32 63 64 127
   let setting = $number
   let bit = 64
-  foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
+  foreach line c6 c5 c4 c3 c2 c1 c0
     let level = 0
     if floor(setting/bit) % 2 = 1
-      let level = logic
+      let level = 1
     end
-    alter $source dc = $&level
+    alterparam s_$line = $&level
     let bit = bit/2
   end
+  reset
   destroy all
   let got = 0
   op
@@ -130,14 +135,15 @@ let untrimmed = abs(offset[64])
 
 * residual in run, with the searched code
 let bit = 64
-foreach source vc6 vc5 vc4 vc3 vc2 vc1 vc0
+foreach line c6 c5 c4 c3 c2 c1 c0
   let level = 0
   if floor(code/bit) % 2 = 1
-    let level = logic
+    let level = 1
   end
-  alter $source dc = $&level
+  alterparam s_$line = $&level
   let bit = bit/2
 end
+reset
 destroy all
 let got = 0
 op

@@ -17,11 +17,10 @@ C {opin.sym} -300 -1780 0 0 {name=p9 lab=vabp}
 C {opin.sym} -300 -1740 0 0 {name=p10 lab=vabn}
 C {opin.sym} -300 -1700 0 0 {name=p11 lab=vqp}
 C {opin.sym} -300 -1660 0 0 {name=p12 lab=vqn}
-C {opin.sym} -300 -1620 0 0 {name=p13 lab=idac}
-C {opin.sym} -300 -1580 0 0 {name=p14 lab=ifold}
-C {opin.sym} -300 -1540 0 0 {name=p15 lab=bias_ok}
-N 0 -1900 5880 -1900 {lab=avdd}
-N 0 -580 5880 -580 {lab=vss}
+C {opin.sym} -300 -1620 0 0 {name=p13 lab=ifold}
+C {opin.sym} -300 -1580 0 0 {name=p14 lab=bias_ok}
+N 0 -1900 5460 -1900 {lab=avdd}
+N 0 -580 5460 -580 {lab=vss}
 C {lab_pin.sym} 0 -1900 0 0 {name=l1 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 0 -580 0 0 {name=l2 sig_type=std_logic lab=vss}
 T {ibias input} 40 -1960 0 0 0.3 0.3 {}
@@ -455,34 +454,8 @@ C {lab_pin.sym} 4320 -1660 0 1 {name=l45 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 4280 -1660 0 0 {name=l46 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 4320 -1630 0 1 {name=l47 sig_type=std_logic lab=ifold}
 T {cascode} 4360 -1680 0 0 0.2 0.2 {}
-T {idac} 4660 -1960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4720 -820 0 0 {name=ND2
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4740 -820 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4700 -820 0 0 {name=l49 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 4740 -850 0 1 {name=l50 sig_type=std_logic lab=idac}
-T {cascode} 4780 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4720 -700 0 0 {name=ND1
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N 4740 -790 4740 -730 {lab=nd1}
-N 4740 -700 4740 -670 {lab=vss}
-C {lab_pin.sym} 4700 -700 0 0 {name=l51 sig_type=std_logic lab=ibias}
-T {1 uA} 4780 -720 0 0 0.2 0.2 {}
-N 4740 -670 4740 -580 {lab=vss}
-T {bias_ok} 5080 -1960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -1780 0 0 {name=PK1A
+T {bias_ok} 4660 -1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -1780 0 0 {name=PK1A
 l=10u
 w=0.5u
 ng=1
@@ -490,13 +463,13 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -1900 5160 -1810 {lab=avdd}
-N 5160 -1780 5160 -1810 {lab=avdd}
-C {lab_pin.sym} 5120 -1780 0 0 {name=l52 sig_type=std_logic lab=vss}
+N 4740 -1900 4740 -1810 {lab=avdd}
+N 4740 -1780 4740 -1810 {lab=avdd}
+C {lab_pin.sym} 4700 -1780 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {nine in series,
 about 0.5 uA:
-bias_ok rises once ibias passes it} 5200 -1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -1660 0 0 {name=PK1B
+bias_ok rises once ibias passes it} 4780 -1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -1660 0 0 {name=PK1B
 l=10u
 w=0.5u
 ng=1
@@ -504,10 +477,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -1750 5160 -1690 {lab=ok_1}
-C {lab_pin.sym} 5160 -1660 0 1 {name=l53 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 5120 -1660 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -1540 0 0 {name=PK1C
+N 4740 -1750 4740 -1690 {lab=ok_1}
+C {lab_pin.sym} 4740 -1660 0 1 {name=l49 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4700 -1660 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -1540 0 0 {name=PK1C
 l=10u
 w=0.5u
 ng=1
@@ -515,10 +488,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -1630 5160 -1570 {lab=ok_2}
-C {lab_pin.sym} 5160 -1540 0 1 {name=l55 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 5120 -1540 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -1420 0 0 {name=PK1D
+N 4740 -1630 4740 -1570 {lab=ok_2}
+C {lab_pin.sym} 4740 -1540 0 1 {name=l51 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4700 -1540 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -1420 0 0 {name=PK1D
 l=10u
 w=0.5u
 ng=1
@@ -526,10 +499,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -1510 5160 -1450 {lab=ok_3}
-C {lab_pin.sym} 5160 -1420 0 1 {name=l57 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 5120 -1420 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -1300 0 0 {name=PK1E
+N 4740 -1510 4740 -1450 {lab=ok_3}
+C {lab_pin.sym} 4740 -1420 0 1 {name=l53 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4700 -1420 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -1300 0 0 {name=PK1E
 l=10u
 w=0.5u
 ng=1
@@ -537,10 +510,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -1390 5160 -1330 {lab=ok_4}
-C {lab_pin.sym} 5160 -1300 0 1 {name=l59 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 5120 -1300 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -1180 0 0 {name=PK1F
+N 4740 -1390 4740 -1330 {lab=ok_4}
+C {lab_pin.sym} 4740 -1300 0 1 {name=l55 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4700 -1300 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -1180 0 0 {name=PK1F
 l=10u
 w=0.5u
 ng=1
@@ -548,10 +521,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -1270 5160 -1210 {lab=ok_5}
-C {lab_pin.sym} 5160 -1180 0 1 {name=l61 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 5120 -1180 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -1060 0 0 {name=PK1G
+N 4740 -1270 4740 -1210 {lab=ok_5}
+C {lab_pin.sym} 4740 -1180 0 1 {name=l57 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4700 -1180 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -1060 0 0 {name=PK1G
 l=10u
 w=0.5u
 ng=1
@@ -559,10 +532,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -1150 5160 -1090 {lab=ok_6}
-C {lab_pin.sym} 5160 -1060 0 1 {name=l63 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 5120 -1060 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -940 0 0 {name=PK1H
+N 4740 -1150 4740 -1090 {lab=ok_6}
+C {lab_pin.sym} 4740 -1060 0 1 {name=l59 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4700 -1060 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -940 0 0 {name=PK1H
 l=10u
 w=0.5u
 ng=1
@@ -570,10 +543,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -1030 5160 -970 {lab=ok_7}
-C {lab_pin.sym} 5160 -940 0 1 {name=l65 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 5120 -940 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -820 0 0 {name=PK1I
+N 4740 -1030 4740 -970 {lab=ok_7}
+C {lab_pin.sym} 4740 -940 0 1 {name=l61 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4700 -940 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -820 0 0 {name=PK1I
 l=10u
 w=0.5u
 ng=1
@@ -581,11 +554,11 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5160 -910 5160 -850 {lab=ok_8}
-C {lab_pin.sym} 5160 -820 0 1 {name=l67 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 5120 -820 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5160 -790 0 1 {name=l69 sig_type=std_logic lab=ok_n}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5140 -700 0 0 {name=NK1
+N 4740 -910 4740 -850 {lab=ok_8}
+C {lab_pin.sym} 4740 -820 0 1 {name=l63 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 4700 -820 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4740 -790 0 1 {name=l65 sig_type=std_logic lab=ok_n}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4720 -700 0 0 {name=NK1
 l=2u
 w=2u
 ng=1
@@ -593,13 +566,13 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 5160 -790 5160 -730 {lab=ok_n}
-N 5160 -700 5160 -670 {lab=vss}
-C {lab_pin.sym} 5120 -700 0 0 {name=l70 sig_type=std_logic lab=ibias}
-T {1 uA against the stack} 5200 -720 0 0 0.2 0.2 {}
-N 5160 -670 5160 -580 {lab=vss}
-T {bias_ok buffer} 5500 -1960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5560 -1780 0 0 {name=PK2
+N 4740 -790 4740 -730 {lab=ok_n}
+N 4740 -700 4740 -670 {lab=vss}
+C {lab_pin.sym} 4700 -700 0 0 {name=l66 sig_type=std_logic lab=ibias}
+T {1 uA against the stack} 4780 -720 0 0 0.2 0.2 {}
+N 4740 -670 4740 -580 {lab=vss}
+T {bias_ok buffer} 5080 -1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5140 -1780 0 0 {name=PK2
 l=0.4u
 w=1u
 ng=1
@@ -607,12 +580,12 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-N 5580 -1900 5580 -1810 {lab=avdd}
-N 5580 -1780 5580 -1810 {lab=avdd}
-C {lab_pin.sym} 5540 -1780 0 0 {name=l71 sig_type=std_logic lab=ok_n}
-C {lab_pin.sym} 5580 -1750 0 1 {name=l72 sig_type=std_logic lab=bias_ok}
-T {inverter} 5620 -1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5560 -700 0 0 {name=NK2
+N 5160 -1900 5160 -1810 {lab=avdd}
+N 5160 -1780 5160 -1810 {lab=avdd}
+C {lab_pin.sym} 5120 -1780 0 0 {name=l67 sig_type=std_logic lab=ok_n}
+C {lab_pin.sym} 5160 -1750 0 1 {name=l68 sig_type=std_logic lab=bias_ok}
+T {inverter} 5200 -1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5140 -700 0 0 {name=NK2
 l=0.45u
 w=0.5u
 ng=1
@@ -620,8 +593,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 5580 -1750 5580 -730 {lab=bias_ok}
-N 5580 -700 5580 -670 {lab=vss}
-C {lab_pin.sym} 5540 -700 0 0 {name=l73 sig_type=std_logic lab=ok_n}
-T {inverter} 5620 -720 0 0 0.2 0.2 {}
-N 5580 -670 5580 -580 {lab=vss}
+N 5160 -1750 5160 -730 {lab=bias_ok}
+N 5160 -700 5160 -670 {lab=vss}
+C {lab_pin.sym} 5120 -700 0 0 {name=l69 sig_type=std_logic lab=ok_n}
+T {inverter} 5200 -720 0 0 0.2 0.2 {}
+N 5160 -670 5160 -580 {lab=vss}

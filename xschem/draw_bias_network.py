@@ -5,7 +5,7 @@ from pathlib import Path
 
 PORTS = [("iopin", "avdd"), ("iopin", "vss"), ("ipin", "ibias"), ("opin", "vcn"), ("opin", "vbp"),
          ("opin", "vcp"), ("opin", "vrn"), ("opin", "vrp"), ("opin", "vabp"), ("opin", "vabn"),
-         ("opin", "vqp"), ("opin", "vqn"), ("opin", "idac"), ("opin", "ifold"), ("opin", "bias_ok")]
+         ("opin", "vqp"), ("opin", "vqn"), ("opin", "ifold"), ("opin", "bias_ok")]
 
 # Each leg lists its devices from avdd down to vss as
 # (name, type, w, l, ng, gate, drain, source, reason). The leg's title goes above it.
@@ -63,10 +63,6 @@ LEGS = [
     ("ifold", [
         ("PF1", "p", "9u", "2u", 3, "vbp", "pf1", "avdd", "3 uA into the folding sources' diode"),
         ("PF2", "p", "18u", "1u", 3, "vcp", "ifold", "pf1", "cascode"),
-    ]),
-    ("idac", [
-        ("ND2", "n", "4u", "1u", 1, "vcn", "idac", "nd1", "cascode"),
-        ("ND1", "n", "2u", "2u", 1, "ibias", "nd1", "vss", "1 uA"),
     ]),
     ("bias_ok", [
         ("PK1A", "p", "0.5u", "10u", 1, "vss", "ok_1", "avdd", "nine in series, about 0.5 uA: bias_ok rises once ibias passes it"),
