@@ -59,13 +59,13 @@ review: all
 late-ibias: all
 	signoff sim $(CONFIG) calibration --corner tt --samples 0 --at ibias_delay=20u
 
-# 200 mismatch samples of untrimmed offset and trim span at each corner
-# initial guesses for the operating points of the benches, from one at typical
+# initial guesses for the operating points of the benches, from tt, slow and fast
 nodesets: all
 	signoff sim $(CONFIG) nodesets --corner tt,slow,fast -j 3 --out build/nodesets
 	python3 scripts/write_nodesets.py $(foreach c,tt slow fast,build/nodesets/spec/nodesets/$(c)/nodes.txt) \
 	  benches/nodesets.inc
 
+# 200 mismatch samples of untrimmed offset and trim span at each corner
 offset-mc: all
 	signoff sim $(CONFIG) offset --corner tt,slow,fast --samples 200 -j $(JOBS) --out build/offset-mc
 	python3 scripts/offset_summary.py build/offset-mc/spec/offset 200

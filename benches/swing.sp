@@ -14,9 +14,6 @@ xdut avdd dvdd 0 inp inn out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 c
 rload out mid 10k
 cload out mid 100p
 
-
-* initial guesses, after the last element (see nodesets.inc)
-.include $ROOT/benches/nodesets.inc
 .control
 set num_threads=1
 let failed = 0
