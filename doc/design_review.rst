@@ -27,7 +27,11 @@ Plan of the architecture
        gm1 = 100 uS, against the 0.35 mV limit.
      - high
      - Unit of 12.5 nA, so a step is 0.25 mV and the span ±15.9 mV.
-     - {{DAC1}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c:
+       dac_step 0.229 to 0.308 mV over 60 samples (20 at each of tt, slow and
+       fast; worst slow sample 12), dac_span at least 13.92 mV (fast sample 8).
+       ``signoff sim ... dac_replica --corner tt,slow,fast --schematic``, same
+       commit, no mismatch: the 63 to 64 step is 0.252, 0.270 and 0.237 mV.
    * - 2
      - An always-on half-unit cell shifts trial and applied levels alike, so the
        search truncates. With a 0.25 mV step and +0.36 mV offset it ends 0.235 mV
@@ -36,21 +40,30 @@ Plan of the architecture
      - The half-unit cell is steered by cal: to the mirror side during the
        search, to the output side in run. Each threshold then lies about half a
        step below its applied level.
-     - {{DAC2}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c:
+       search_offset at most 0.153 mV over 60 samples (slow sample 14); the
+       calibration transients leave at most 0.095 mV over 9 samples (slow
+       sample 2).
    * - 3
      - level_down's first inverter sits at its threshold in run, because out
        rests at mid-supply. It would add about 100 uA to the quiescent current.
      - high
      - The comparator copy is powered only while cal is high, with its input
        node held high while off.
-     - {{IQ}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c:
+       quiescent_current 162.7 uA at tt after a calibration, of which
+       level_down draws 4 fA in run.
    * - 4
      - If ibias arrives after en, the first decisions see an unbiased amplifier
        whose output rests at mid-supply. With +2 mV of offset and bit 6 wrong the
        search can end about eight codes (2.1 mV) off while ready still rises.
      - medium
      - bias_ok from a mirrored ibias leg holds the settle slot.
-     - {{LATE}}
+     - ``make late-ibias`` (calibration, tt, no mismatch, ibias 20 us after
+       en), commit c6f6f4c: code 63 and 0.078 mV of residual offset, as with
+       ibias on time; ready at 149.5 us, 18 us later, since bias_ok held the
+       settle slot; the DAC reference within 1 mV of its final level 30.0 us
+       after en.
    * - 5
      - level_up is weakest at avdd 3.6 V, dvdd 1.08 V, ss, -40 C, where a
        shifter sized at 3.0 V does not flip.
@@ -66,7 +79,11 @@ Plan of the architecture
      - medium
      - Output NMOS sized for 0.63 V of Vgs at fast, output PMOS 80u/1u for
        0.71 V of Vsg, cascodes for 0.15 V of Vdsat (see finding 16).
-     - ``make margins`` on commit 4c68298, fast and slow: {{MARGINS}}
+     - ``make margins`` on commit c6f6f4c, fast and slow: mid-supply, least 46.4 mV at fast (MN11) and 59.1 mV at slow (MN9). At
+       the rails the tail of the pair that is off leaves saturation (MNT -30.7
+       mV at the lower rail, MPT -50.0 mV at the upper, fast; -6.1 and -32.6 mV
+       at slow), and MP7 is 5.4 mV into triode at the lower rail at fast; MN11
+       keeps 22.6 mV at the upper rail.
    * - 7
      - With 20 uA folding sources the PMOS pair's 4x tail at the lower rail cuts
        off the branch that feeds the floating source, and the unity-gain
@@ -75,13 +92,20 @@ Plan of the architecture
      - Folding sources of 30 uA, and a floating-source PMOS (M25) of 2u/1u so
        that its NMOS stays on down to the 8 uA left at the lower rail
        (note: floating current source cut off in the hand-over).
-     - {{UGF}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c:
+       ugf_ratio 1.151 at tt, 1.174 at slow and at fast, 1.175 at fast_cold
+       (limit 1.4); the unity-gain frequency at mid-supply is 0.634 to 0.869
+       MHz.
    * - 8
      - A unit current fixed by ibias cannot hold both DAC rows at the crossings:
        slow and hot gives a 0.36 mV step, fast and cold a 12.07 mV span.
      - medium
      - Unit current from a replica of the input devices, following gm1.
-     - {{DAC8}}
+     - At the two crossings of the finding, four mismatch samples each (commit
+       4852299): dac_step at most 0.307 mV at ss, 125 C, 3.0 V (slow_hot; 0.433
+       mV before the replica) and dac_span at least 13.96 mV at ff, -40 C, 3.6
+       V (fast_cold; 12.07 mV before). All five crossings: the Crossings table
+       below.
 
 Review of the first whole circuit
 ---------------------------------
@@ -104,34 +128,51 @@ Review of the first whole circuit
      - Folding sources 160u/8u and top mirror 100u/4u with their own 8 um diode
        (note: summing stage dominated the untrimmed offset).
      - ``make offset-mc`` (200 samples at each corner, DC operating points):
-       {{OFFSETMC}}
+       commit 4852299 (the circuit of c6f6f4c): sigma 1.697 mV at tt, 1.673 at
+       slow and 1.716 at fast; largest 5.39, 5.25 and 5.52 mV; least span side
+       14.20, 14.99 and 13.63 mV; no sample outside its own span, the least
+       margin inside it 9.21 mV (fast). Before the replica DAC (commit 81d0436)
+       the sigmas were 1.647, 1.624 and 1.669 mV, largest 4.46 mV, least span
+       side 12.95 mV at slow.
    * - 10
      - dac_step was 0.409 mV at fast and 0.433 mV at ss, 125 C, 3.0 V; the
        unit mirrored ibias, and the major carry added 0.11 step (1 sigma).
      - high
      - Unit current from the gm1 replica, units as separate instances.
-     - {{DAC10}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c:
+       dac_step at most 0.308 mV at every corner on 20 samples each (see
+       finding 1). The carry: finding 17.
    * - 11
      - Phase margin was shown at mid-supply and code 64 only.
      - medium
      - The stability bench takes the least margin over 36 to 39 common modes
        (each rail, 50 mV from each, every 0.1 V, so the hand-over too) and
        codes 0, 64 and 127, each reached by a DC sweep from mid-supply.
-     - {{PM}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c: least
+       margin 58.7 deg at tt, 59.2 at slow, 57.8 at fast (each the least over
+       the common modes and codes 0, 64 and 127), and 52.2 deg at fast_cold,
+       the crossing kept as a corner after the Miller capacitors grew to 9.6
+       pF.
    * - 12
      - The openloop bench gave no value at slow below 1.25 V of common mode.
      - medium
      - Each point is reached by a DC sweep from mid-supply and handed to the
        AC analysis as nodesets (note: AC analyses could not start near the
        rails at slow).
-     - {{UGF12}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c: every
+       common mode reached at every corner; dc_gain 94.4 dB at tt, 91.4 at
+       slow, 91.0 at fast and 94.5 at fast_cold, against the 85 dB stretch row.
    * - 13
      - The decision threshold rides on level_down's threshold over the gain;
        at 64 dB a 100 mV error moves it 0.06 mV.
      - medium
      - DC gain above 90 dB at every corner (findings 6 and 16). A comparator
        bench measures the threshold.
-     - {{CMP}}
+     - ``signoff sim ... comparator`` on the schematics: 0.012 mV at tt (commit
+       4c68298), 0.018 mV at slow and 0.020 mV at fast (commit 4a2aa6f), each
+       with the two previous decisions run as 16 us slots from a reset state;
+       at the crossings (commit cf5c418) at most 0.0195 mV (ff_wcs). These runs
+       predate the replica DAC and were not made again on commit c6f6f4c.
    * - 14
      - level_up took its switching current from the logic's output, hidden by
        the benches' 1 kOhm drivers.
@@ -146,9 +187,10 @@ Review of the first whole circuit
      - The schematics were grids of lone devices joined by labels.
      - low
      - Every schematic this work touched is drawn with its stacks, pairs and
-       mirrors wired: level_up, input_stage, summing_stage, output_stage and
-       trim_dac by hand, bias_network typed out by draw_bias_network.py as one
-       column a leg.
+       mirrors wired: level_up, input_stage, summing_stage and output_stage by
+       hand, bias_network typed out by draw_bias_network.py as one column a
+       leg, trim_dac by trim_dac.py as one stack a bit, and the new
+       dac_reference with its stacks and pairs side by side.
      - Read as SVG renders of each schematic. level_down, input_switches and
        mid_divider were not touched and are not yet redrawn.
 
@@ -176,13 +218,23 @@ Review of the offset, DAC and level-shifter change
        m= DAC cells leave the major-carry sigma near 20 % of a step.
      - high
      - One instance per unit, typed out by a script.
-     - {{DAC17}}
+     - Fix as built: each bit is one stack of ten devices with 2^k fingers of
+       0.5u, one instance a row, since one instance a unit (1610 devices) made
+       a calibration transient and each operating point too slow for CI (note:
+       DAC units, one instance each). ``signoff sim ... dac_carry --corner
+       tt``, the cells alone: carry sigma 0.0444 step over 200 samples as built
+       (commit c6f6f4c), 0.0431 step over 100 samples with one instance a unit
+       (not committed); both under 0.05.
    * - 18
      - The replica's step error ignored its mirrors (4.2 % per part), and the
        rppd corners scale the step from 0.891 to 1.123.
      - medium
      - Long mirrors in the replica, step centred at 0.25 mV.
-     - {{DAC18}}
+     - ``signoff sim ... dac_replica --corner tt,slow,fast --schematic``,
+       commit c6f6f4c, no mismatch: I_ref/(gm1 dV) is 0.0985, 0.0979 and 0.0995
+       (the replicas run at a tenth), within 0.8 % of each other; dV is 41.1,
+       44.3 and 38.2 mV, so the rppd corners and temperature set the step,
+       which sits at 0.237 to 0.270 mV. The 20-sample rows: finding 1.
    * - 19
      - The wider top mirror puts 2 pF on gmir, a pole-zero pair near 12.5 MHz,
        5.4 MHz at the lower rail with code 0 at fast.
@@ -226,7 +278,8 @@ was dropped.
      - low
      - Budget corrected: 5 uA replicas are kept, since the reset pushes the
        right branch's currents into them.
-     - {{IQ21}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c: 162.7
+       uA at tt, with the DAC reference.
    * - 22
      - At the end of calibration the output stage turns on with its gates at
        the last decision's extreme, a rail glitch and milliamps for 1 to 2 us.
@@ -234,7 +287,9 @@ was dropped.
      - None: it applies to the stage that was not built. In the design as built
        the output stage drives out through calibration and Sm closes on bit 0's
        charge, which the settling row covers.
-     - {{SETTLE}}
+     - ``signoff run signoff/dactrimopamp.toml -j 8`` on commit c6f6f4c:
+       settling 132.33 to 132.90 us over 9 calibration transients (limit 200
+       us).
    * - 23
      - A Miller plate that starts outside the rails stays on its Sm clamp and
        pushes about 20 uV into later decisions.
@@ -268,3 +323,53 @@ Review of Miller switches closed in the reset cycle (not adopted)
      - low
      - Not adopted (finding 24).
      - None.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of
+process, supply, temperature and passives in signoff/crossings/crossings.toml
+(slow_hot: ss, 3.0 V, 125 C, wcs; fast_hot_low: ff, 3.0 V, 125 C, bcs; ss_bcs:
+ss, 3.0 V, -40 C, bcs; ff_wcs: ff, 3.6 V, 125 C, wcs) and at fast_cold (ff,
+3.6 V, -40 C, bcs), with ``make crossings`` (``signoff sim
+signoff/crossings/crossings.toml swing margins comparator stability trim
+--corner ... --samples 0 --schematic``) on commit cf5c418, before the Miller
+capacitors grew, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - Bench
+     - Result
+     - Action
+   * - stability
+     - Least phase margin 48.3 deg at fast_cold (code 0, 2.7 V of common
+       mode), 51.0 at ss_bcs, 54.7 at fast_hot_low, 58.3 at ff_wcs, 61.5 at
+       slow_hot. With Miller capacitors of 80u x 80u (commit 9a917d8):
+       52.2 deg at fast_cold in the sign-off run of commit c6f6f4c.
+     - Mended; fast_cold is a corner of dactrimopamp.toml with its own row,
+       phase_margin_fast_cold.
+   * - swing
+     - Headroom at most 34.7 mV high and 16.2 mV low (slow_hot and ss_bcs at
+       125 C; the row sets its own two temperatures, so only process, supply
+       and passives cross here).
+     - None needed (limit 150 mV).
+   * - margins
+     - Least Vds - Vdsat at mid-supply 46.5 mV (fast_hot_low) to 121 mV
+       (slow_hot); at the rails only the tails of the pair that is off leave
+       saturation (down to -50.0 mV at ff_wcs), as at fast and slow.
+     - None needed: that pair carries no signal there.
+   * - comparator
+     - Decision threshold 0.0086 mV at slow_hot, 0.0133 at fast_cold and
+       fast_hot_low, 0.0164 at ss_bcs and 0.0195 at ff_wcs.
+     - None needed (0.05 mV).
+   * - trim
+     - ``signoff sim signoff/crossings/crossings.toml trim --corner ...
+       --samples 4``, commit 4852299, four mismatch samples at each crossing:
+       dac_step at most 0.307 mV at slow_hot, 0.310 at ff_wcs, 0.254 at
+       fast_hot_low, 0.244 at fast_cold and 0.242 at ss_bcs; dac_span at least
+       13.87 mV (ss_bcs) and 13.96 mV (fast_cold); search_offset at most 0.140
+       mV; no failed analysis.
+     - None needed (0.35 mV and 12 mV); four samples a crossing, not the twenty
+       of the rows.

@@ -90,15 +90,20 @@ which CI prints after every run.
 ## Operation
 
 With en low the logic is in reset: the pins are connected, the Miller capacitors
-are in place and the code is 64. When en rises, the logic waits for bias_ok (a
-mirrored leg of ibias), holds the amplifier as a comparator for 16 cycles, then
-decides one bit in each of seven 16-cycle slots. The first cycle of a slot ties
-both output-stage gates to their quiescent levels, and the synchronised comparator
-output at the end of the slot keeps or clears the trial bit. A half-unit DAC cell
-steered by cal puts each threshold half a step below the level that the code
-applies in run, so the search rounds to the nearest code. At 1 MHz ready rises
-131.5 us after en at typical, and the output is within 1 mV of its final value
-132.3 us after en (`make calibration`: tt, no mismatch, on the benches of commit 68a510e).
+(two of 9.6 pF) are in place and the code is 64. When en rises, the logic waits
+for bias_ok (a mirrored leg of ibias), holds the amplifier as a comparator for 16
+cycles, then decides one bit in each of seven 16-cycle slots. The first cycle of
+a slot ties both output-stage gates to their quiescent levels; the comparator
+output, level-shifted to dvdd as cmp, is read through a two-stage synchroniser
+13 us after rst falls, at the end of the slot, and keeps or clears the trial
+bit. A half-unit DAC cell steered by cal puts each threshold half a step below
+the level that the code applies in run, so the search rounds to the nearest
+code. The DAC's unit current comes from replicas of the input pairs
+(dac_reference), so a step stays near 0.25 mV as gm1 moves with process and
+temperature; the reference settles within 15 us of en, before the first
+decision at about 34 us. At 1 MHz ready rises 131.5 us after en at typical, and
+the output is within 1 mV of its final value about 132.5 us after en (sign-off
+run of commit c6f6f4c, tt, three mismatch samples).
 
 | Slot | Cycles | cal | rst | code |
 |---|---|---|---|---|
@@ -119,21 +124,33 @@ make calibration    # one calibration transient at typical: code, residual offse
 make test           # signoff run on every configuration in signoff/, then the open items
 ```
 
-Other targets: `make layout` (the GDS of the drawn blocks in build/layout, and
-their pictures in doc/layout), `make rule-check` (the project's own check of kit
-rules LU.b and the wide-line spaces on them), `make review` (one DAC step against gm1 and the unit current, and
-the calibration with ibias 20 us after en), `make late-ibias`, and
-`make cell-benches` (the short decks of the interface cells and the logic under
-d_cosim). Their results are recorded in doc/design_review.rst.
+Other targets, none of them run by CI:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | the GDS of input_stage and summing_stage into build/layout, and their pictures in doc/layout |
+| `make extracted` | signoff's extraction of both, with the fingers merged, into build/merged (the benches simulate these) |
+| `make rule-check` | the project's own check of kit rules LU.b and the wide-line spaces on both layouts (CI runs it inside `make test`) |
+| `make unit-tests` | the Python tests in tests/ (CI runs them inside `make test`) |
+| `make offset-mc` | 200 mismatch samples of untrimmed offset and trim span at tt, slow and fast, and their summary |
+| `make margins` | Vds - Vdsat of every device in the signal path at fast and slow |
+| `make crossings` | swing, margins, comparator, stability and trim at the crossings of signoff/crossings/crossings.toml |
+| `make nodesets` | the initial guesses of the DC benches, benches/nodesets.inc, from operating points at tt, slow and fast |
+| `make review` | one DAC step against gm1 and the unit current, and `make late-ibias` (ibias 20 us after en) |
+| `make cell-benches` | the short decks of the interface cells and the logic under d_cosim |
+
+Their results are recorded in doc/design_review.rst.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells, one schematic each |
+| xschem/ | leaf cells, one schematic each, and the scripts that type out bias_network and trim_dac |
 | spice/ | the opamp, the analog part and the whole IP, and the logic's d_cosim wrapper |
 | rtl/ | trim_search in SystemVerilog |
 | benches/ | one ngspice deck for each bench of the sign-off, and benches/cells/ for the cells |
-| signoff/ | the configurations (the whole IP, and each drawn block on its own), the locked rows and the pending list |
+| signoff/ | the configurations (the whole IP, each drawn block on its own, and the crossings), the locked rows and the pending list |
+| scripts/ | set-up, the offset summary, and the writer of the benches' initial guesses |
 | layout/ | KLayout scripts of the drawn blocks, and the project's rule check |
+| tests/ | unit tests of the Python tools, with their cases, and tests/faults/ (the planted faults) |
 | doc/ | design review table, the drawn blocks in doc/layout/, and design failures with their fixes in doc/notes/ |
