@@ -187,9 +187,8 @@ Review of the first whole circuit
      - The schematics were grids of lone devices joined by labels.
      - low
      - Every schematic this work touched is drawn with its stacks, pairs and
-       mirrors wired: level_up, input_stage, summing_stage and output_stage by
-       hand, bias_network typed out by draw_bias_network.py as one column a
-       leg, trim_dac by trim_dac.py as one stack a bit, and the new
+       mirrors wired: level_up, input_stage, summing_stage and output_stage,
+       bias_network typed out by draw_bias_network.py as one column a leg, trim_dac by trim_dac.py as one stack a bit, and the new
        dac_reference with its stacks and pairs side by side.
      - Read as SVG renders of each schematic. level_down, input_switches and
        mid_divider were not touched and are not yet redrawn.

@@ -14,10 +14,11 @@ either side of the level shifters) and the insides of the kit buffers and level
 shifters: a bench sets those to other states than run at code 64, and a guess
 that contradicts its own source makes Newton fail. The operating points are
 taken with input_stage and summing_stage extracted, as the benches simulate
-them; a bench run on the schematics gets warnings for their inner nodes, and a
-bench whose nodes have other names or states gets more iterations. A bench
+them; a bench whose nodes have other states gets more iterations. A bench
 includes this file after its last element: ngspice drops a .nodeset on a node
-of a subcircuit that is not yet instantiated where the line stands.
+of a subcircuit that is not yet instantiated where the line stands. A bench
+without the nodes of benches/nodesets.sp (swing, psrr) does not include it:
+there ngspice warned of each missing node and then stopped on a syntax error.
 """
 import re
 import sys

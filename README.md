@@ -27,50 +27,49 @@ returned to mid-supply.
 
 ## Results
 
-Figures from `signoff run signoff/dactrimopamp.toml -j 8` on commit 68a510e, which
-ended SIGNOFF OPEN on 2026-12-25 at 01:00 UTC (an earlier run on commit 98b1050
-gave the same table); `make test` and CI run the same command. They are on the
-schematics with estimated wire loads; nothing was drawn yet. Since then
-input_stage and summing_stage have been drawn (doc/layout/), every bench
-simulates their extracted netlists, and this table has not been made again. The rows of the
-calibration transient take 3 mismatch samples at each of tt, slow and fast (the
-whole-circuit row 3 at tt only), the rows of the trim bench 20 at each, all with
-fixed seeds; the other rows run each corner once without mismatch. The table is
-signoff's spec/table.md of that run, copied unchanged; a run of .ci/run on a
-fresh clone of commit f028295, with an empty HOME, passed and gave the same table. Missed and not measured
-rows are listed with their reasons in signoff/pending.
+Figures from `.ci/run` on a fresh clone of commit 9d7b32f with an empty HOME,
+which runs `make test`: `signoff run` on each configuration with `-j 8`. It
+passed in 19 min 25 s of wall time on this 8-core machine (120 min of CPU).
+dactrimopamp ended SIGNOFF OPEN: every row that is built is met, and the open
+ones are the parts not built yet (the model, the logic bench and the flow),
+listed with their reasons in [signoff/pending](signoff/pending), which CI prints
+after every run. input_stage and summing_stage each ended SIGNOFF PASS in their
+own configurations (DRC, LVS, extraction and their one row).
+
+In every bench input_stage and summing_stage are simulated from their extracted
+netlists (with C parasitics, fingers merged); the other cells from their
+schematics. signoff calls a figure "on the schematic" while any cell of its
+bench is not extracted, so every row reads so. The rows of the calibration
+transient take 3 mismatch samples at each of tt, slow and fast (the
+whole-circuit row 3 at tt only), the rows of the trim bench 20 at each, all
+with fixed seeds; the other rows run each corner once without mismatch. The
+table is signoff's spec/table.md of that run, copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: residual offset after the calibration transient | at most 0.5 | 0.12864 | mV | tt sample 2 | 0.058995 | 0.12864 | met on the schematic |
-| Residual offset at mid-supply after the full calibration transient | at most 0.5 | 0.19766 | mV | fast sample 2 | 0.0041802 | 0.19766 | met on the schematic |
-| Enable to unity-gain buffer output within 1 mV of its final value | at most 200 | 132.51 | us | fast sample 1 | 132.03 | 132.51 | met on the schematic |
-| Residual offset at mid-supply after the search on DC operating points | at most 0.5 | 0.16234 | mV | slow sample 3 | 0.0017072 | 0.16234 | met on the schematic |
-| Input-referred trim range, the smaller of its two sides | at least 12 | 14.068 | mV | slow sample 10 | 14.068 | 20.699 | met on the schematic |
-| Largest input-referred step between adjacent trim codes | at most 0.35 | 0.40905 | mV | fast sample 6 | 0.23288 | 0.40905 | missed on the schematic |
-| Offset at mid-supply before trim (reported) | no limit | 5.0783 | mV | tt sample 1 | 0.10707 | 9.571 | measured on the schematic (stretch) |
-| Largest trimmed offset with the input common mode at either rail (reported) | no limit | 1.166 | mV | tt sample 1 | 0.13683 | 6.1892 | measured on the schematic (stretch) |
-| Phase margin, unity-gain buffer with 10 kOhm and 100 pF to mid-supply | at least 50 | 66.255 | deg | slow | 66.255 | 66.409 | met on the schematic |
-| Highest over lowest unity-gain frequency, input common mode from rail to rail | at most 1.4 |  |  |  |  |  | not measured |
-| Unity-gain frequency at mid-supply common mode (reported) | no limit |  | MHz |  |  |  | not measured (stretch) |
-| Output high to the upper rail, 10 kOhm to mid-supply | at most 150 | 23.77 | mV | slow temp=125 | 17.473 | 23.77 | met on the schematic |
-| Output low to the lower rail, 10 kOhm to mid-supply | at most 150 | 16.322 | mV | slow temp=125 | 8.696 | 16.322 | met on the schematic |
-| Quiescent analog supply current | at most 200 | 146.19 | uA | tt | 146.19 | 146.19 | met on the schematic |
-| Open-loop DC gain with the full load | at least 85 |  | dB |  |  |  | not measured (stretch) |
-| DC power supply rejection, unity-gain buffer | at least 70 | 97.496 | dB | slow | 97.496 | 102.24 | met on the schematic (stretch) |
+| Whole circuit at typical: residual offset after the calibration transient | at most 0.5 | 0.075876 | mV | tt sample 2 | 0.021175 | 0.075876 | met on the schematic |
+| Residual offset at mid-supply after the full calibration transient | at most 0.5 | 0.094683 | mV | slow sample 2 | 0.0042317 | 0.094683 | met on the schematic |
+| Enable to unity-gain buffer output within 1 mV of its final value | at most 200 | 132.9 | us | fast sample 2 | 132.33 | 132.9 | met on the schematic |
+| Residual offset at mid-supply after the search on DC operating points | at most 0.5 | 0.15297 | mV | slow sample 14 | 0.0042572 | 0.15297 | met on the schematic |
+| Input-referred trim range, the smaller of its two sides | at least 12 | 13.922 | mV | fast sample 8 | 13.922 | 18.858 | met on the schematic |
+| Largest input-referred step between adjacent trim codes | at most 0.35 | 0.30803 | mV | slow sample 12 | 0.22892 | 0.30803 | met on the schematic |
+| Offset at mid-supply before trim (reported) | no limit | 0.80105 | mV | tt sample 1 | 0.10023 | 3.1894 | measured on the schematic (stretch) |
+| Largest trimmed offset with the input common mode at either rail (reported) | no limit | 0.61019 | mV | tt sample 1 | 0.13934 | 3.0888 | measured on the schematic (stretch) |
+| Phase margin, unity-gain buffer with 10 kOhm and 100 pF to mid-supply | at least 50 | 52.235 | deg | fast_cold | 52.235 | 59.234 | met on the schematic |
+| Highest over lowest unity-gain frequency, input common mode from rail to rail | at most 1.4 | 1.1748 |  | fast_cold | 1.1511 | 1.1748 | met on the schematic |
+| Unity-gain frequency at mid-supply common mode (reported) | no limit | 0.67604 | MHz | tt | 0.63394 | 0.8688 | measured on the schematic (stretch) |
+| Output high to the upper rail, 10 kOhm to mid-supply | at most 150 | 34.697 | mV | slow temp=125 | 23.745 | 34.697 | met on the schematic |
+| Output low to the lower rail, 10 kOhm to mid-supply | at most 150 | 16.159 | mV | slow temp=125 | 8.658 | 16.159 | met on the schematic |
+| Quiescent analog supply current | at most 200 | 162.67 | uA | tt | 162.67 | 162.67 | met on the schematic |
+| Open-loop DC gain with the full load | at least 85 | 91.009 | dB | fast | 91.009 | 94.545 | met on the schematic (stretch) |
+| DC power supply rejection, unity-gain buffer | at least 70 | 93.717 | dB | fast_cold | 93.717 | 107.68 | met on the schematic (stretch) |
 | Trim code of the noiseless model against the transistor search | at most 1 |  | codes |  |  |  | not measured |
 | Failed checks of the self-checking search bench | at most 0 |  |  |  |  |  | not measured |
 | Outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-
-The CPU time of one calibration transient at typical
-(`signoff sim signoff/dactrimopamp.toml calibration --corner tt --samples 0`) was
-1 min 12 s of user time on this 8-core machine.
-
-Open rows and parts not built yet are listed in [signoff/pending](signoff/pending),
-which CI prints after every run.
+| Phase margin, unity-gain buffer, at ff, 3.6 V, -40 C | at least 50 | 52.235 | deg | fast_cold | 52.235 | 52.235 | met on the schematic |
 
 ## Ports
 

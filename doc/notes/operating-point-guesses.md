@@ -38,3 +38,11 @@ stepping.
 The guesses only decide where Newton starts; the figures are the converged
 solution. They could hide a bias that does not start from 0 V, so the start-up
 is judged by the transient benches (calibration, quiescent), which use none.
+
+## Later
+The first sign-off run with the guesses (commit c6f6f4c) lost the swing and
+psrr rows: those benches have no node cm and other names at the top, ngspice
+warned of each missing node and then stopped with ".nodeset syntax error".
+They no longer include nodesets.inc (commit 4852299), and `signoff sim
+signoff/dactrimopamp.toml swing psrr` on that commit gave 34.7 and 16.2 mV of
+headroom and at least 93.7 dB of PSRR.
