@@ -82,6 +82,10 @@ meas tran vu_final avg v(xdut.xanalog.xamp.xamp.vu) from=230u to=240u
 let vu_off = abs(v(xdut.xanalog.xamp.xamp.vu) - vu_final)
 let tref = -1
 meas tran tref when vu_off=1m cross=last
+* without a final level the start-up time means nothing
+if vu_final < 0
+  let tref = -1
+end
 
 if unread = 0
   echo "code = $&code"

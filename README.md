@@ -100,7 +100,8 @@ the level that the code applies in run, so the search rounds to the nearest
 code. The DAC's unit current comes from replicas of the input pairs
 (dac_reference), so a step stays near 0.25 mV as gm1 moves with process and
 temperature; the reference settles within 15 us of en, before the first
-decision at about 34 us. At 1 MHz ready rises 131.5 us after en at typical, and
+decision at about 34 us (two cycles of bias_ok synchroniser, 16 settle cycles and
+one 16-cycle slot of trim_search at 1 MHz). At 1 MHz ready rises 131.5 us after en at typical, and
 the output is within 1 mV of its final value about 132.5 us after en (sign-off
 run of commit c6f6f4c, tt, three mismatch samples).
 

@@ -46,3 +46,11 @@ warned of each missing node and then stopped with ".nodeset syntax error".
 They no longer include nodesets.inc (commit 4852299), and `signoff sim
 signoff/dactrimopamp.toml swing psrr` on that commit gave 34.7 and 16.2 mV of
 headroom and at least 93.7 dB of PSRR.
+
+The guesses are picked by supply only. At a crossing whose temperature differs
+from that of the corner of its supply they miss: `signoff sim
+signoff/crossings/crossings.toml trim --corner fast_cold --samples 4` on commit
+4852299 (ff, 3.6 V, -40 C, against guesses from fast at 125 C) fell back to gmin
+stepping in 17 to 25 of the 25 operating points of each sample and took 5 to
+6 minutes a sample, with no failed analysis. No row of the sign-off runs there
+with the trim bench; guesses for each temperature are not built.
