@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc margins crossings cell-benches clean
+.PHONY: all setup netlists rtl logic layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc margins crossings cell-benches clean
 
 all: setup netlists rtl layout extracted
 
@@ -45,6 +45,10 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# trim_search's testbench and reset test in Icarus, as sign-off runs them
+logic:
+	python3 benches/logic/run_logic.py build/logic
 
 # main job: one calibration transient at typical, no mismatch
 calibration: all
