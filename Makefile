@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc margins crossings cell-benches clean
+.PHONY: all setup netlists schematics rtl layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc margins crossings cell-benches clean
 
 all: setup netlists rtl layout extracted
 
@@ -29,6 +29,10 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# pictures of every schematic in doc/schematics
+schematics:
+	@bash scripts/draw_schematics.sh
 
 # drawn blocks: GDS in build/layout, and the picture in doc/layout
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

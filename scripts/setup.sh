@@ -6,6 +6,7 @@ packages=()
 command -v make >/dev/null || packages+=(make)
 command -v python3 >/dev/null || packages+=(python3)
 command -v sed >/dev/null || packages+=(sed)
+command -v rsvg-convert >/dev/null || packages+=(librsvg2-bin)
 if ((${#packages[@]})); then
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -q

@@ -128,6 +128,7 @@ Other targets, none of them run by CI:
 
 | Target | What it runs |
 |---|---|
+| `make schematics` | a picture of every schematic in xschem/, as doc/schematics/CELL.png |
 | `make layout` | the GDS of input_stage and summing_stage into build/layout, and their pictures in doc/layout |
 | `make extracted` | signoff's extraction of both, with the fingers merged, into build/merged (the benches simulate these) |
 | `make rule-check` | the project's own check of kit rules LU.b and the wide-line spaces on both layouts (CI runs it inside `make test`) |
@@ -150,7 +151,7 @@ Their results are recorded in doc/design_review.rst.
 | rtl/ | trim_search in SystemVerilog |
 | benches/ | one ngspice deck for each bench of the sign-off, and benches/cells/ for the cells |
 | signoff/ | the configurations (the whole IP, each drawn block on its own, and the crossings), the locked rows and the pending list |
-| scripts/ | set-up, the offset summary, and the writer of the benches' initial guesses |
+| scripts/ | set-up, the offset summary, the writer of the benches' initial guesses, and the schematic pictures |
 | layout/ | KLayout scripts of the drawn blocks, and the project's rule check |
 | tests/ | unit tests of the Python tools, with their cases, and tests/faults/ (the planted faults) |
-| doc/ | design review table, the drawn blocks in doc/layout/, and design failures with their fixes in doc/notes/ |
+| doc/ | design review table, the schematics in doc/schematics/, the drawn blocks in doc/layout/, and design failures with their fixes in doc/notes/ |
