@@ -9,7 +9,9 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(TRIM_FLOW_DIR)/../rtl/trim_search.sv
 export SDC_FILE = $(TRIM_FLOW_DIR)/constraint.sdc
 
-# corners that the flow repairs and the slack script times
+# corners
+# The flow repairs at slow and fast, not only at one corner. Hold is repaired
+# with 0.1 ns to spare, so that it stays met on the extracted parasitics.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib

@@ -12,9 +12,10 @@ set_load 0.010 [all_outputs]
 
 # inputs
 # en, cmp and bias_ok are asynchronous, and each meets a two-flop synchroniser
-# (en also clears the logic at once). We give them what a microcontroller
-# integrator expects of a peripheral input on a 1 MHz clock: settled within
-# a fifth of the period, and free to change right after the edge.
+# (en also clears the logic at once). We give them the budget that a
+# microcontroller integrator expects of a peripheral input on a 1 MHz clock,
+# which is settled within a fifth of the period and free to change right after
+# the edge.
 set inputs [get_ports {en cmp bias_ok}]
 set_input_delay -clock clk -max 200 $inputs
 set_input_delay -clock clk -min 0 $inputs
@@ -22,7 +23,7 @@ set_input_delay -clock clk -min 0 $inputs
 # outputs
 # cal, rst, ready and code drive the level shifters into the analog part,
 # which samples none of them, so the shifters and their wiring get a fifth
-# of the period. The load is one shifter input and its wire.
+# of the period. The load of 10 fF is one shifter input and its wire.
 set outputs [all_outputs]
 set_output_delay -clock clk -max 200 $outputs
 set_output_delay -clock clk -min 0 $outputs
