@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc margins crossings cell-benches clean
+.PHONY: all setup netlists rtl layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc margins crossings cell-benches flow clean
 
 all: setup netlists rtl layout extracted
 
@@ -101,6 +101,10 @@ cell-benches: all
 	  echo "== $$n"; (cd build/cells/$$n && ngspice -b $$n.sp > $$n.log 2>&1) || { tail -20 build/cells/$$n/$$n.log; exit 1; }; \
 	  grep -E '^[a-z_0-9]+ *= ' build/cells/$$n/$$n.log || true; \
 	done
+
+# the stock OpenROAD flow of trim_search, into build/flow
+flow:
+	env -u SIGNOFF_DIR bash flow/run.sh
 
 clean:
 	rm -rf build

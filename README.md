@@ -138,6 +138,7 @@ Other targets, none of them run by CI:
 | `make nodesets` | the initial guesses of the DC benches, benches/nodesets.inc, from operating points at tt, slow and fast |
 | `make review` | one DAC step against gm1 and the unit current, and `make late-ibias` (ibias 20 us after en) |
 | `make cell-benches` | the short decks of the interface cells and the logic under d_cosim |
+| `make flow` | the stock OpenROAD flow of trim_search on ihp-sg13g2 into build/flow, with its routing violations and worst setup and hold slack at slow and fast (CI runs it as the sign-off bench flow) |
 
 Their results are recorded in doc/design_review.rst.
 
