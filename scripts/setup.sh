@@ -6,6 +6,8 @@ packages=()
 command -v make >/dev/null || packages+=(make)
 command -v python3 >/dev/null || packages+=(python3)
 command -v sed >/dev/null || packages+=(sed)
+# OpenROAD-flow-scripts times each step with GNU time.
+[ -x /usr/bin/time ] || packages+=(time)
 if ((${#packages[@]})); then
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -q
@@ -19,14 +21,15 @@ fi
 
 # These come with the machine image, not from a registry.
 missing=0
-for tool in ngspice xschem iverilog vvp klayout signoff; do
+for tool in ngspice xschem iverilog vvp klayout openroad yosys signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH" >&2
     missing=1
   fi
 done
 kit="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"
-for file in "$kit/libs.tech/ngspice/models/cornerMOShv.lib" "$kit/libs.tech/xschem/xschemrc"; do
+for file in "$kit/libs.tech/ngspice/models/cornerMOShv.lib" "$kit/libs.tech/xschem/xschemrc" \
+            "${FLOW_HOME:-/opt/orfs/flow}/Makefile"; do
   if [ ! -f "$file" ]; then
     echo "setup: $file is missing" >&2
     missing=1
