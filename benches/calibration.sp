@@ -41,6 +41,11 @@ save v(dvdd) v(out) v(inp) v(ready) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2)
 + v(xdut.xanalog.xamp.xamp.vu)
 tran 20n 240u
 
+* waveforms for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.txt v(en) v(ready) v(out) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
 * final code, read from the trim pins
 * A pin whose measure fails keeps its sentinel of -1 and leaves the code unprinted.
 let vh = v(dvdd)[0]/2

@@ -176,7 +176,11 @@ def loop_point(folder, start, solutions, code, common_mode, vdd, dvdd):
     deck += [".control", f"alter vcm dc = {common_mode:.6g}"] + code_alters(code, dvdd)
     deck += ["let gdc = -1000", "let fu = -1", "let phase = 1000", AC_SWEEP,
              "let loop = -v(out)/v(outb)", "let loop_db = db(loop)",
-             "let loop_phase = 180/pi*cph(loop)",
+             "let loop_phase = 180/pi*cph(loop)"]
+    # the curve at mid-supply and code 64, for the datasheet's plot
+    if code == 64 and abs(common_mode - vdd / 2) < 1e-6:
+        deck += ["set wr_singlescale", "set wr_vecnames", "wrdata loop_mid.txt loop_db loop_phase"]
+    deck += [
              "meas ac gdc find loop_db at=1",
              "meas ac fu when loop_db=0 fall=1",
              "meas ac phase find loop_phase when loop_db=0 fall=1",
