@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out xschem/bias_network.sch: one column a leg, PMOS at the top, NMOS below."""
 
+import textwrap
 from pathlib import Path
 
 PORTS = [("iopin", "avdd"), ("iopin", "vss"), ("ipin", "ibias"), ("opin", "vcn"), ("opin", "vbp"),
@@ -82,100 +83,249 @@ LEGS = [
     ]),
 ]
 
-PITCH_X = 420
-PITCH_Y = 120
+# legs a band, each band on its own pair of rails
+BANDS = [4, 4, 3, 2]
+PITCH_X = 440
+BAND_STEP = 720
+ROW_Y = [90, 205, 335, 450]     # two PMOS rows, then two NMOS rows, below the band's avdd
+VSS_Y = 530
+NODE_Y = 270                     # where a leg's output leaves its middle node
+STACK_STEP = 80                  # rows of the bias_ok stack
+STACK_COLUMN = 220
 TOP = -1900
+WRAP = 26
+
+out = []
+wires = []
+label_points = {}
 
 
 def device(kind, name, x, y, w, l, ng):
     symbol = "sg13_hv_pmos" if kind == "p" else "sg13_hv_nmos"
-    return (f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
-            f"model={symbol}\nspiceprefix=X\n}}\n")
+    out.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
+               f"model={symbol}\nspiceprefix=X\n}}")
+    top, bottom = (x + 20, y - 30), (x + 20, y + 30)
+    return {"top": top, "bottom": bottom, "G": (x - 20, y), "B": (x + 20, y)}
 
 
-def wire(x1, y1, x2, y2, net):
-    return f"N {x1} {y1} {x2} {y2} {{lab={net}}}\n"
+def wire(net, *points):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        wires.append((x1, y1, x2, y2, net))
 
 
-def label(x, y, net, count, right=False):
-    return f"C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{count} sig_type=std_logic lab={net}}}\n"
+def label(x, y, net, side="left", symbol="lab_pin"):
+    label_points[(x, y)] = net
+    out.append(f"C {{{symbol}.sym}} {x} {y} 0 {1 if side == 'right' else 0} "
+               f"{{name=l{len(label_points)} sig_type=std_logic lab={net}}}")
 
 
 def text(body, x, y, size=0.2):
-    return f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}\n"
+    out.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
+
+
+def note(reason, x, y):
+    if reason:
+        text("\n".join(textwrap.wrap(reason, WRAP)), x + 165, y - 20)
+
+
+def gate_and_body(kind, pins, x, y, gate, drain, source):
+    rail = "avdd" if kind == "p" else "vss"
+    if source == rail:
+        wire(rail, pins["B"], pins["top"] if kind == "p" else pins["bottom"])
+    else:
+        wire(rail, pins["B"], (x + 100, y))
+        label(x + 100, y, rail, side="right")
+    if gate == drain:
+        # diode: gate to the drain, just outside the device
+        bend = y + 45 if kind == "p" else y - 45
+        wire(gate, pins["G"], (x - 20, bend), (x + 20, bend))
+    else:
+        wire(gate, pins["G"], (x - 60, y))
+        label(x - 60, y, gate)
+
+
+def leg(title, devices, x, top, pins_at):
+    """One leg between the band's rails: its PMOS from the top row down, its NMOS from the
+    bottom row up, joined by one wire down the leg, its output pin on the middle node."""
+    text(title, x - 40, top - 60, 0.3)
+    pmos = [d for d in devices if d[1] == "p"]
+    nmos = [d for d in devices if d[1] == "n"]
+    rows = [(d, top + ROW_Y[k]) for k, d in enumerate(pmos)]
+    rows += [(d, top + ROW_Y[4 - len(nmos) + k]) for k, d in enumerate(nmos)]
+    previous = None
+    for (name, kind, w, l, ng, gate, drain, source, reason), y in rows:
+        pins = device(kind, name, x, y, w, l, ng)
+        upper, lower = (source, drain) if kind == "p" else (drain, source)
+        if previous is None:
+            if upper == "avdd":
+                wire("avdd", (x + 20, top), pins["top"])
+            else:
+                # the leg's input comes in from the left above its first device
+                wire(upper, (x - 60, top + NODE_Y), (x + 20, top + NODE_Y), pins["top"])
+                pins_at[upper] = (x - 60, top + NODE_Y)
+        else:
+            point, net = previous
+            wire(net, point, pins["top"])
+        gate_and_body(kind, pins, x, y, gate, drain, source)
+        note(reason, x, y)
+        previous = (pins["bottom"], lower)
+    point, net = previous
+    if net == "vss":
+        wire("vss", point, (x + 20, top + VSS_Y))
+    else:
+        # a leg with no NMOS ends on its output
+        wire(net, point, (x + 20, top + NODE_Y))
+    if title in {net for _, net in PORTS}:
+        wire(title, (x + 20, top + NODE_Y), (x + 60, top + NODE_Y))
+        pins_at[title] = (x + 60, top + NODE_Y)
+
+
+def bias_ok_leg(devices, x, top):
+    """The bias_ok stack: nine long PMOS in three columns of three, gates on vss, then the
+    NMOS that pulls against it."""
+    text("bias_ok", x - 40, top - 60, 0.3)
+    stack = [d for d in devices if d[1] == "p"]
+    sink = next(d for d in devices if d[1] == "n")
+    first_y = top + ROW_Y[0] - 10
+    link_y = first_y + STACK_STEP * 2 + 70
+    columns = len(stack) // 3
+    for column in range(columns):
+        cx = x + STACK_COLUMN * column
+        for k in range(3):
+            name, kind, w, l, ng, gate, drain, source, reason = stack[3 * column + k]
+            y = first_y + STACK_STEP * k
+            pins = device(kind, name, cx, y, w, l, ng)
+            if 3 * column + k == 0:
+                wire("avdd", (cx + 20, top), pins["top"])
+            wire(gate, pins["G"], (cx - 60, y))
+            wire("avdd", pins["B"], (cx + 120, y))
+            if k < 2:
+                wire(drain, pins["bottom"], (cx + 20, y + STACK_STEP - 30))
+            elif column < columns - 1:
+                # on to the top of the next column, over its gate bus
+                turn = cx + 140
+                wire(drain, pins["bottom"], (cx + 20, y + 50), (turn, y + 50), (turn, top + 40),
+                     (cx + STACK_COLUMN + 20, top + 40), (cx + STACK_COLUMN + 20, first_y - 30))
+            else:
+                last = pins["bottom"]
+    note(stack[0][8], x + STACK_COLUMN * (columns - 1) + 30, first_y)
+    for column in range(columns):
+        cx = x + STACK_COLUMN * column
+        wire("vss", (cx - 60, first_y), (cx - 60, link_y))
+        wire("avdd", (cx + 120, top), (cx + 120, first_y + STACK_STEP * 2))
+    last_x = x + STACK_COLUMN * (columns - 1)
+    wire("vss", (x - 60, link_y), (last_x - 60, link_y))
+    wire("vss", (x - 60, link_y), (x - 60, top + VSS_Y))
+    name, kind, w, l, ng, gate, drain, source, reason = sink
+    y = top + ROW_Y[3]
+    pins = device(kind, name, last_x, y, w, l, ng)
+    wire(drain, last, pins["top"])
+    gate_and_body(kind, pins, last_x, y, gate, drain, source)
+    note(reason, last_x, y)
+    wire("vss", pins["bottom"], (last_x + 20, top + VSS_Y))
+    return (last_x + 20, top + NODE_Y + 60), drain
+
+
+def buffer_leg(devices, x, top, pins_at, source_point, net):
+    text("bias_ok buffer", x - 40, top - 60, 0.3)
+    rows = [(devices[0], top + ROW_Y[0]), (devices[1], top + ROW_Y[3])]
+    gates = []
+    for (name, kind, w, l, ng, gate, drain, source, reason), y in rows:
+        pins = device(kind, name, x, y, w, l, ng)
+        rail = "avdd" if kind == "p" else "vss"
+        wire(rail, pins["B"], pins["top"] if kind == "p" else pins["bottom"])
+        wire(rail, pins["top"] if kind == "p" else pins["bottom"], (x + 20, top if kind == "p" else top + VSS_Y))
+        gates.append(pins["G"])
+        note(reason, x, y)
+        if kind == "p":
+            upper = pins["bottom"]
+        else:
+            lower = pins["top"]
+    # the input joins both gates; the output leaves the middle node
+    wire(net, gates[0], (x - 60, gates[0][1]), (x - 60, gates[1][1]), gates[1])
+    wire(net, source_point, (x - 60, source_point[1]))
+    label(x - 200, source_point[1], net, symbol="lab_wire")
+    out_net = devices[0][6]
+    wire(out_net, upper, (x + 20, top + NODE_Y), lower)
+    wire(out_net, (x + 20, top + NODE_Y), (x + 60, top + NODE_Y))
+    pins_at[out_net] = (x + 60, top + NODE_Y)
+
+
+def split(wire_list, points):
+    """Cuts every wire where another wire ends or a label sits on it, so xschem sees each
+    joint. A point of another net on a wire would be a short, so it stops the script."""
+    result = []
+    for x1, y1, x2, y2, net in wire_list:
+        cuts = [(px, py) for (px, py), nets in points.items()
+                if (x1 == x2 == px and min(y1, y2) < py < max(y1, y2))
+                or (y1 == y2 == py and min(x1, x2) < px < max(x1, x2))]
+        for point in cuts:
+            if points[point] != {net}:
+                raise SystemExit(f"draw_bias_network.py: {sorted(points[point])} meet {net} at {point}")
+        cuts.sort(key=lambda p: abs(p[0] - x1) + abs(p[1] - y1))
+        chain = [(x1, y1)] + cuts + [(x2, y2)]
+        result += [(a[0], a[1], b[0], b[1], net) for a, b in zip(chain, chain[1:])]
+    return result
 
 
 def main():
-    out = ["v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n",
-           text("bias_network (typed out by draw_bias_network.py)", 0, TOP - 300, 0.4)]
+    global wires
+    text("bias_network (typed out by draw_bias_network.py)", -200, TOP - 300, 0.4)
+    pins_at = {}
+    first = 0
+    for band, count in enumerate(BANDS):
+        top = TOP + BAND_STEP * band
+        legs = LEGS[first:first + count]
+        first += count
+        x = 0
+        right = PITCH_X * count - 100
+        for title, devices in legs:
+            if title == "bias_ok":
+                point, net = bias_ok_leg(devices, x, top)
+                x += 2 * PITCH_X + STACK_COLUMN  # the stack's three columns and its note
+            elif title == "bias_ok buffer":
+                buffer_leg(devices, x, top, pins_at, point, net)
+                right = x + 340
+            else:
+                leg(title, devices, x, top, pins_at)
+                x += PITCH_X
+        for rail, y in (("avdd", top), ("vss", top + VSS_Y)):
+            wire(rail, (-120, y), (right, y))
+            if band:
+                label(-120, y, rail)
+            else:
+                pins_at[rail] = (-120, y)
+
+    # ports, in the subcircuit's order
     for index, (kind, net) in enumerate(PORTS):
-        out.append(f"C {{{kind}.sym}} -300 {TOP - 200 + 40 * index} 0 0 {{name=p{index + 1} lab={net}}}\n")
-    labels = 0
-    bottom = TOP + PITCH_Y * (max(len(devices) for _, devices in LEGS) + 1)
-    out.append(wire(0, TOP, PITCH_X * len(LEGS), TOP, "avdd"))
-    out.append(wire(0, bottom, PITCH_X * len(LEGS), bottom, "vss"))
-    labels += 1
-    out.append(label(0, TOP, "avdd", labels))
-    labels += 1
-    out.append(label(0, bottom, "vss", labels))
-    port_names = {net for _, net in PORTS}
-    legs_of = {}
+        x, y = pins_at[net]
+        flip = 1 if kind in ("iopin", "ipin") and net != "ibias" else 0
+        out.append(f"C {{{kind}.sym}} {x} {y} 0 {flip} {{name=p{index + 1} lab={net}}}")
+
+    # Unnamed nets are numbered by xschem in the order their first wire appears, so their
+    # wires go first, in device order, which keeps the names that benches/nodesets.inc uses.
+    points = {}
+    for x1, y1, x2, y2, net in wires:
+        points.setdefault((x1, y1), set()).add(net)
+        points.setdefault((x2, y2), set()).add(net)
+    for point, net in label_points.items():
+        points.setdefault(point, set()).add(net)
+    wires = split(wires, points)
+    named = {net for _, net in PORTS} | set(label_points.values())
+    order = []
     for _, devices in LEGS:
-        for device_row in devices:
-            for net in (device_row[6], device_row[7]):
-                legs_of.setdefault(net, set()).add(id(devices))
-        for device_row in devices:
-            legs_of.setdefault(device_row[5], set()).add(id(devices))
-    shared = {net for net, legs in legs_of.items() if len(legs) > 1}
-    for column, (title, devices) in enumerate(LEGS):
-        x = 100 + PITCH_X * column
-        tapped = set()
-        out.append(text(title, x - 60, TOP - 60, 0.3))
-        pmos = [d for d in devices if d[1] == "p"]
-        nmos = [d for d in devices if d[1] == "n"]
-        rows = [(d, TOP + PITCH_Y * (k + 1)) for k, d in enumerate(pmos)]
-        rows += [(d, bottom - PITCH_Y * (len(nmos) - k)) for k, d in enumerate(nmos)]
-        previous = None
-        for (name, kind, w, l, ng, gate, drain, source, reason), y in rows:
-            out.append(device(kind, name, x, y, w, l, ng))
-            upper, lower = (source, drain) if kind == "p" else (drain, source)
-            top_pin, bottom_pin = y - 30, y + 30
-            if previous is None:
-                if upper == "avdd":
-                    out.append(wire(x + 20, TOP, x + 20, top_pin, upper))
-            else:
-                out.append(wire(x + 20, previous, x + 20, top_pin, upper))
-            previous = bottom_pin
-            # body: PMOS to avdd, NMOS to vss, by a wire where the source is the rail
-            rail = "avdd" if kind == "p" else "vss"
-            if (kind == "p" and source == "avdd") or (kind == "n" and source == "vss"):
-                end = top_pin if kind == "p" else bottom_pin
-                out.append(wire(x + 20, y, x + 20, end, rail))
-            else:
-                labels += 1
-                out.append(label(x + 20, y, rail, labels, right=True))
-            # gate: a diode is wired to its drain, any other gate is labelled
-            if gate == drain:
-                drain_pin = bottom_pin if kind == "p" else top_pin
-                bend = y + 45 if kind == "p" else y - 45
-                out.append(wire(x - 20, y, x - 20, bend, gate))
-                out.append(wire(x - 20, bend, x + 20, bend, gate))
-            else:
-                labels += 1
-                out.append(label(x - 20, y, gate, labels))
-            # ports that no gate label names get a label on their node
-            for net, pin in ((upper, top_pin), (lower, bottom_pin)):
-                if (net in port_names or net in shared) and net not in ("avdd", "vss") and net not in tapped:
-                    tapped.add(net)
-                    labels += 1
-                    out.append(label(x + 20, pin, net, labels, right=True))
-            if reason:
-                out.append(text(reason.replace(": ", ":\n").replace(", ", ",\n"), x + 60, y - 20))
-        last = rows[-1][0]
-        if (last[7] if last[1] == "n" else last[6]) == "vss":
-            out.append(wire(x + 20, previous, x + 20, bottom, "vss"))
-    text_out = "".join(out)
-    Path(__file__).with_name("bias_network.sch").write_text(text_out)
+        for name, kind, w, l, ng, gate, drain, source, reason in devices:
+            for net in (drain, gate, source):
+                if net not in named and net not in order:
+                    order.append(net)
+    rank = {net: i for i, net in enumerate(order)}
+    wires.sort(key=lambda w: rank.get(w[4], len(rank)))
+    lines = ["v {xschem version=3.4.7 file_version=1.2\n"
+             "* Generated by xschem/draw_bias_network.py; edit the script and run it again, not this file.\n}",
+             "G {}", "K {}", "V {}", "S {}", "E {}"] + out
+    for x1, y1, x2, y2, net in wires:
+        lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}" if net in named else f"N {x1} {y1} {x2} {y2} {{}}")
+    Path(__file__).with_name("bias_network.sch").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
