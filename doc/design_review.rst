@@ -190,8 +190,16 @@ Review of the first whole circuit
        mirrors wired: level_up, input_stage, summing_stage and output_stage,
        bias_network typed out by draw_bias_network.py as one column a leg, trim_dac by trim_dac.py as one stack a bit, and the new
        dac_reference with its stacks and pairs side by side.
-     - Read as SVG renders of each schematic. level_down, input_switches and
-       mid_divider were not touched and are not yet redrawn.
+     - Read as SVG renders of each schematic at the time. level_down,
+       input_switches and mid_divider were redrawn later, and output_stage,
+       dac_reference, trim_dac and bias_network (whose renders still printed
+       names, sizes and body labels over each other) were redrawn again, with
+       trim_dac.py and draw_bias_network.py changed to type them out. Every
+       netlist stayed the same device for device (compared with instance order
+       and internal net names normalised), ``make cell-benches`` printed the
+       same figures, and ``signoff sim ... quiescent --corner tt --samples 0``
+       printed 162.67 uA before and after. The pictures are in
+       doc/schematics/, from ``make schematics``.
 
 Review of the offset, DAC and level-shifter change
 --------------------------------------------------
