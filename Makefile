@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists schematics rtl logic layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc residual-mc loop-curves plots margins crossings cell-benches flow clean
+.PHONY: all setup netlists schematics rtl logic layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc residual-mc plots margins crossings cell-benches flow clean
 
 all: setup netlists rtl layout extracted
 
@@ -55,9 +55,10 @@ logic:
 	python3 benches/logic/run_logic.py build/logic
 
 # main job: calibration transients at typical on the two mismatch samples of
-# the draw --seed 3 (30001 and 30002; signoff sim runs two samples at least)
+# the draw --seed 2 (signoff sim runs two samples at least); sample 20001 ends
+# on a code well away from mid-scale
 calibration: all
-	signoff sim $(CONFIG) calibration --corner tt --samples 2 --seed 3 -j 2 --out build/calibration
+	signoff sim $(CONFIG) calibration --corner tt --samples 2 --seed 2 -j 2 --out build/calibration
 
 # design-review runs, once at typical: one DAC step against gm1 and the unit
 # current, and the calibration with ibias 20 us after en
@@ -85,14 +86,11 @@ residual-mc: all
 	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 20 -j $(JOBS) --out build/residual-mc
 	python3 model/residual_mc.py build/residual-mc/spec/model build/residual-mc/residuals.csv
 
-# loop-gain curves at mid-supply and the margins over the input common mode
-loop-curves: all
-	signoff sim $(CONFIG) stability openloop --corner tt,slow,fast,fast_cold --samples 0 -j $(JOBS) --out build/loop
-
-# the datasheet's plots in doc/plots, from the runs of make calibration,
-# make loop-curves and make residual-mc
+# the datasheet's plots in doc/plots, from the sign-off run of make test
+# (stability, openloop and model) and the sample 20001 of make calibration
 plots:
-	/usr/bin/python3 scripts/plots.py doc/plots
+	/usr/bin/python3 scripts/plots.py build/signoff/dactrimopamp/spec \
+	  build/calibration/spec/calibration/tt_sample_20001 doc/plots
 
 # Vds - Vdsat of the signal path at fast and slow; the device probes need the
 # schematics, since extracted devices are renumbered

@@ -93,6 +93,12 @@ def summary(residuals):
             "over_limit": sum(value > LIMIT_MV for value in magnitudes)}
 
 
+def predict(corners):
+    """Drawn and transistor residuals by corner, each corner with its own seed."""
+    return {corner: (draw(samples, DRAWS, SEED + index), [residual for _, residual in samples])
+            for index, (corner, samples) in enumerate(sorted(corners.items()))}
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: residual_mc.py RUNS_FOLDER OUT_CSV", file=sys.stderr)
@@ -105,9 +111,7 @@ def main(argv):
     rows = []
     print(f"{'corner':8} {'source':12} {'count':>6} {'mean':>8} {'sigma':>8} {'99.9%':>8} "
           f"{'largest':>8} {'>0.5':>5}  (mV)")
-    for index, (corner, samples) in enumerate(sorted(corners.items())):
-        predicted = draw(samples, DRAWS, SEED + index)
-        measured = [residual for _, residual in samples]
+    for corner, (predicted, measured) in predict(corners).items():
         for source, residuals in (("model", predicted), ("transistors", measured)):
             figures = summary(residuals)
             print(f"{corner:8} {source:12} {figures['count']:6d} {figures['mean_mv']:8.4f} "

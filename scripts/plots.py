@@ -1,7 +1,7 @@
 #!/usr/bin/python3
 """Datasheet plots from the runs' outputs (make plots); Debian's matplotlib."""
 
-import csv
+import bisect
 import re
 import sys
 from pathlib import Path
@@ -39,13 +39,17 @@ def calibration(run, out):
     data = columns(run / "calibration.txt")
     time = [t * 1e6 for t in data["time"]]
     logic = max(data["v(en)"])
+    # the code read once a clock period, between edges, so that bits switching
+    # a few ns apart draw no spikes
+    ticks = [bisect.bisect_left(time, float(t)) for t in range(int(time[-1]) + 1)]
+    code_time = [time[i] for i in ticks if i < len(time)]
     code = [sum((1 << k) for k in range(7) if data[f"v(trim{k})"][i] > logic / 2)
-            for i in range(len(time))]
+            for i in ticks if i < len(time)]
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True,
                                 gridspec_kw={"height_ratios": [2, 1.3, 1]})
     axes[0].plot(time, data["v(out)"], lw=0.8)
     axes[0].set_ylabel("out (V)")
-    axes[1].step(time, code, where="post", lw=1)
+    axes[1].step(code_time, code, where="post", lw=1)
     axes[1].set_ylabel("trim code")
     axes[2].plot(time, data["v(en)"], lw=1, label="en")
     axes[2].plot(time, data["v(ready)"], lw=1, label="ready")
@@ -104,7 +108,9 @@ def margins(folder, out):
 def dac_transfer(folder, out):
     corners = residual_mc.read_corners(folder)
     figure, axes = plt.subplots(1, len(corners), figsize=(9, 3.6), sharey=True)
-    for axis, (corner, samples) in zip(axes, sorted(corners.items())):
+    order = [corner for corner in CORNER_COLOURS if corner in corners]
+    for axis, corner in zip(axes, order):
+        samples = corners[corner]
         for index, (part, _) in enumerate(samples):
             codes = list(range(128))
             axis.plot(codes, [part.run_offset_mv(c) for c in codes], color=CORNER_COLOURS[corner],
@@ -121,15 +127,15 @@ def dac_transfer(folder, out):
     save(figure, out, "dac_transfer.png")
 
 
-def residual_histogram(path, out):
-    residuals = {}
-    with open(path) as handle:
-        for row in csv.DictReader(handle):
-            residuals.setdefault(row["corner"], {}).setdefault(row["source"], []).append(
-                float(row["residual_mv"]))
+def residual_histogram(folder, out):
+    residuals = {corner: {"model": predicted, "transistors": measured}
+                 for corner, (predicted, measured)
+                 in residual_mc.predict(residual_mc.read_corners(folder)).items()}
     figure, axes = plt.subplots(1, len(residuals), figsize=(9, 3.4), sharey=True)
-    bins = [-0.3 + 0.02 * k for k in range(31)]
-    for axis, (corner, sources) in zip(axes, sorted(residuals.items())):
+    order = [corner for corner in CORNER_COLOURS if corner in residuals]
+    bins = [-0.3 + 0.04 * k for k in range(16)]
+    for axis, corner in zip(axes, order):
+        sources = residuals[corner]
         model, measured = sources["model"], sources["transistors"]
         axis.hist(model, bins=bins, density=True, color=CORNER_COLOURS[corner], alpha=0.5,
                   label=f"model, {len(model)} draws")
@@ -144,17 +150,16 @@ def residual_histogram(path, out):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: plots.py OUT_FOLDER", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: plots.py SPEC_FOLDER CALIBRATION_RUN OUT_FOLDER", file=sys.stderr)
         return 2
-    out = Path(argv[1])
+    spec, run, out = Path(argv[1]), Path(argv[2]), Path(argv[3])
     out.mkdir(parents=True, exist_ok=True)
-    build = ROOT / "build"
-    calibration(build / "calibration/spec/calibration/tt_sample_30002", out)
-    openloop(build / "loop/spec", out)
-    margins(build / "loop/spec", out)
-    dac_transfer(build / "residual-mc/spec/model", out)
-    residual_histogram(build / "residual-mc/residuals.csv", out)
+    calibration(run, out)
+    openloop(spec, out)
+    margins(spec, out)
+    dac_transfer(spec / "model", out)
+    residual_histogram(spec / "model", out)
     return 0
 
 

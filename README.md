@@ -120,9 +120,24 @@ PDK_ROOT. Both commands below do all the set-up on a fresh machine of this kind
 (`scripts/setup.sh` installs what Debian provides and checks the rest):
 
 ```
-make calibration    # one calibration transient at typical: code, residual offset, settling
+make calibration    # calibration transients at typical on two mismatch samples
 make test           # signoff run on every configuration in signoff/, then the open items
 ```
+
+`make calibration` builds everything, then simulates the whole IP with its
+search logic from en for 240 us at tt, on the two samples of the mismatch draw
+`--seed 2` (signoff sim runs no fewer than two). For each sample it prints the
+final code, ready_us (en to ready), reference_ready_us (start-up of the DAC
+reference), residual_offset_mv and settle_us (en to the output within 1 mV),
+then the three calibration rows. Sample 20001 ends on code 75, eleven codes
+from mid-scale, and sample 20002 on code 66. Each run's deck, log and
+waveforms (calibration.txt) land in build/calibration/spec/calibration/. It
+takes about 3 minutes on two cores after the build.
+
+`make test` is what CI runs. Its report lands in build/signoff/NAME/ for each
+configuration: report.json with the verdict and every figure, spec/table.md
+with the rows, and each run's deck and log under spec/BENCH/. The pending list
+is printed last.
 
 Other targets, none of them run by CI:
 
@@ -140,6 +155,8 @@ Other targets, none of them run by CI:
 | `make review` | one DAC step against gm1 and the unit current, and `make late-ibias` (ibias 20 us after en) |
 | `make cell-benches` | the short decks of the interface cells and the logic under d_cosim |
 | `make logic` | the self-checking testbench and the reset test of trim_search in Icarus, as the logic bench of the sign-off |
+| `make residual-mc` | the model bench on 20 mismatch samples at tt, slow and fast, and the model's residual offset over 10,000 drawn parts a corner beside the transistors' |
+| `make plots` | the datasheet's plots in doc/plots, from the sign-off run of `make test` and the run of `make calibration` |
 | `make flow` | the stock OpenROAD flow of trim_search on ihp-sg13g2 into build/flow, with its routing violations and worst setup and hold slack at slow and fast (CI runs it as the sign-off bench flow) |
 
 Their results are recorded in doc/design_review.rst.
@@ -151,9 +168,11 @@ Their results are recorded in doc/design_review.rst.
 | xschem/ | leaf cells, one schematic each, and the scripts that type out bias_network and trim_dac |
 | spice/ | the opamp, the analog part and the whole IP, and the logic's d_cosim wrapper |
 | rtl/ | trim_search in SystemVerilog |
-| benches/ | one ngspice deck for each bench of the sign-off, and benches/cells/ for the cells |
+| model/ | the Python model of the calibration, its command bench and the residual-offset draws |
+| flow/ | the stock OpenROAD flow of trim_search, with its constraints and the slack read-out |
+| benches/ | one ngspice deck for each bench of the sign-off, benches/cells/ for the cells, and benches/logic/ (the Icarus testbench and reset test of trim_search) |
 | signoff/ | the configurations (the whole IP, each drawn block on its own, and the crossings), the locked rows and the pending list |
-| scripts/ | set-up, the offset summary, the writer of the benches' initial guesses, and the schematic pictures |
+| scripts/ | set-up, the offset summary, the writer of the benches' initial guesses, the schematic pictures and the datasheet's plots |
 | layout/ | KLayout scripts of the drawn blocks, and the project's rule check |
 | tests/ | unit tests of the Python tools, with their cases, and tests/faults/ (the planted faults) |
-| doc/ | design review table, the schematics in doc/schematics/, the drawn blocks in doc/layout/, and design failures with their fixes in doc/notes/ |
+| doc/ | the datasheet and its plots in doc/plots/, the design review table, the schematics in doc/schematics/, the drawn blocks in doc/layout/, and design failures with their fixes in doc/notes/ |

@@ -19,4 +19,7 @@ part. A sample number names a part only within one netlist.
 The model bench measures the untrimmed offset, the DAC weights, the half-unit
 shift and the comparator on the same netlist and in the same ngspice run as its
 transistor search, so the model and the search see one part. The sample that
-`make calibration` runs was chosen from calibration transients themselves.
+`make calibration` runs was chosen from calibration transients themselves:
+at tt the draws `--seed 1` to `--seed 4` ended on codes 60 and 71, 75 and 66,
+65 and 67, and 69 and 62, and `--seed 2` was kept for its sample 20001 at code
+75.
