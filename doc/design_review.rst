@@ -44,6 +44,12 @@ Plan of the architecture
        search_offset at most 0.153 mV over 60 samples (slow sample 14); the
        calibration transients leave at most 0.095 mV over 9 samples (slow
        sample 2).
+       The logic bench (Icarus, commit f497144) sweeps a modelled offset from
+       -68 to +68 steps in eighth steps around every code boundary with the
+       half-unit shift in place: failures = 0 over 243,061 checks. The
+       noiseless model rounds to the nearest code in its unit tests
+       (tests/test_model.py) and leaves at most 0.185 mV over 10,000 drawn
+       parts a corner (Model, logic and flow, below).
    * - 3
      - level_down's first inverter sits at its threshold in run, because out
        rests at mid-supply. It would add about 100 uA to the quiescent current.
@@ -63,7 +69,10 @@ Plan of the architecture
        en), commit c6f6f4c: code 63 and 0.078 mV of residual offset, as with
        ibias on time; ready at 149.5 us, 18 us later, since bias_ok held the
        settle slot; the DAC reference within 1 mV of its final level 30.0 us
-       after en.
+       after en. The logic bench holds bias_ok low for 3,000 cycles
+       and raises it 0 to 3,000 cycles after en: the settle slot holds and
+       every search completes (failures = 0, commit f497144); the planted fault
+       that counts on the raw bias_ok is caught.
    * - 5
      - level_up is weakest at avdd 3.6 V, dvdd 1.08 V, ss, -40 C, where a
        shifter sized at 3.0 V does not flip.
@@ -172,7 +181,12 @@ Review of the first whole circuit
        4c68298), 0.018 mV at slow and 0.020 mV at fast (commit 4a2aa6f), each
        with the two previous decisions run as 16 us slots from a reset state;
        at the crossings (commit cf5c418) at most 0.0195 mV (ff_wcs). These runs
-       predate the replica DAC and were not made again on commit c6f6f4c.
+       predate the replica DAC and were not made again on commit c6f6f4c. The
+       model takes its comparator gain and static threshold from a DC sweep of
+       the same part in its own bench rather than from this bench: 89.5 to
+       96.7 dB and -2.5 to +3.6 uV over 60 samples (sign-off run of commit
+       f497144); the dynamic part that this bench sees is left out of the
+       model.
    * - 14
      - level_up took its switching current from the logic's output, hidden by
        the benches' 1 kOhm drivers.
@@ -380,3 +394,69 @@ capacitors grew, unless a row says otherwise.
        mV; no failed analysis.
      - None needed (0.35 mV and 12 mV); four samples a crossing, not the twenty
        of the rows.
+
+Model, logic and flow
+---------------------
+
+The rows of the model, the logic and the flow were met in the sign-off run
+that CI made on a fresh clone of commit f497144 (``signoff run
+signoff/dactrimopamp.toml -j 8``), and each planted fault was caught there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - Check
+     - Result
+     - Action
+   * - model_agreement
+     - The noiseless model's code against the transistor search on DC
+       operating points of the same netlist, 20 samples at each of tt, slow
+       and fast: code_error 0 on 58 samples and 1 on slow samples 10 and 14,
+       where the part sits within about 10 uV of a decision level (the search
+       decides at balance; the model at its static threshold, from bit weights
+       measured one at a time).
+     - None needed (at most one code).
+   * - decision noise
+     - From ``.noise`` with the inputs on the divider through S3 and S4,
+       averaged over the 13 us of a decision above 1/112 us: 7.7 to 11.1 uV
+       rms, so 3 sigma is at most 33 uV against the 50 uV of the budget. An
+       estimate; ngspice has no noise in transient. The divider's rhigh and
+       the reference's rppd make noise in every run (checked by the bench).
+     - None needed.
+   * - residual-mc
+     - 10,000 drawn parts a corner with decision noise: sigma 0.075, 0.080 and
+       0.070 mV at tt, slow and fast, largest 0.158, 0.185 and 0.158 mV, none
+       over 0.5 mV; the 20 transistor searches give 0.058, 0.100 and 0.053
+       mV. Ratios 1.28, 0.80 and 1.32, inside the scatter of a sigma from 20
+       samples; pooled 0.075 against 0.077 mV.
+     - None needed.
+   * - logic_bench
+     - failures = 0 over 243,061 checks in 1,291 searches: the offset sweep,
+       thresholds of plus and minus a quarter step, bias_ok late or held low,
+       en dropped at 39 points in every slot, the clock stopped at 10 points.
+       A slip that reads cmp after one synchroniser stage instead of two is
+       not caught, since the modelled comparator is steady within a slot.
+     - None; the slip changes only the latency of the decision.
+   * - logic_reset
+     - unknown_outputs = 0 over 4,547 checks: en falling from unknown with the
+       clock stopped or running, en low from time 0, and 60 falls at seeded
+       points. With en high from power-up the outputs stay unknown until en
+       falls, so the datasheet asks for en low while dvdd comes up.
+     - Datasheet note.
+   * - flow
+     - Stock ORFS flow of trim_search (``bash flow/run.sh``): 131 cells,
+       2,237 um2 of cells on a 110 um die; 0 routing and antenna violations;
+       worst setup slack 798.6 ns at slow, worst hold slack 0.129 ns at fast,
+       each with a 5 % derate and the flow's own extraction. The flow's
+       ``make lvs`` fails as installed and is not run.
+     - None needed.
+   * - faults
+     - class_ab_replica_length (NA1 typed out 5u long in
+       draw_bias_network.py) fails quiescent_current; dac_bits_reversed (the
+       DAC's code lines in ascending order, which reverses the model's bit
+       weights: w0 16.18 mV and w6 0.25 mV at tt in ``signoff sim ... model
+       --corner tt --samples 0`` on a patched copy) fails function_typical;
+       settle_raw_bias_ok fails logic_bench; pmos_pair_drains_swapped fails
+       the LVS of input_stage in its own configuration.
+     - None needed.

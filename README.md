@@ -9,7 +9,9 @@ comparator for a 7-bit successive-approximation search in SystemVerilog. The sea
 sets a current trim DAC at the amplifier's summing nodes, then the capacitors and
 the pins are restored and ready rises. The user wires the amplifier through its
 pins as a buffer, gain stage or integrator, driving up to 10 kOhm and 100 pF
-returned to mid-supply.
+returned to mid-supply. The [datasheet](doc/datasheet.md) gives its pins,
+operating conditions, calibration timing, electrical characteristics and
+application circuits.
 
 ```
  inp ─S1─┐                ┌──────────────────── opamp ─────────────────────┐
@@ -27,23 +29,24 @@ returned to mid-supply.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit 9d7b32f with an empty HOME,
+Figures from `.ci/run` on a fresh clone of commit f497144 with an empty HOME,
 which runs `make test`: `signoff run` on each configuration with `-j 8`. It
-passed in 19 min 25 s of wall time on this 8-core machine (120 min of CPU).
-dactrimopamp ended SIGNOFF OPEN: every row that is built is met, and the open
-ones are the parts not built yet (the model, the logic bench and the flow),
-listed with their reasons in [signoff/pending](signoff/pending), which CI prints
-after every run. input_stage and summing_stage each ended SIGNOFF PASS in their
-own configurations (DRC, LVS, extraction and their one row).
+passed in 26 min 27 s of wall time on this 8-core machine (164 min of CPU).
+dactrimopamp, input_stage and summing_stage each ended SIGNOFF PASS: every
+row is met, and the three planted faults of dactrimopamp and the layout fault
+of input_stage were caught. signoff/pending, which CI prints after every run,
+held only the datasheet, written after that run.
 
-In every bench input_stage and summing_stage are simulated from their extracted
-netlists (with C parasitics, fingers merged); the other cells from their
-schematics. signoff calls a figure "on the schematic" while any cell of its
-bench is not extracted, so every row reads so. The rows of the calibration
-transient take 3 mismatch samples at each of tt, slow and fast (the
-whole-circuit row 3 at tt only), the rows of the trim bench 20 at each, all
-with fixed seeds; the other rows run each corner once without mismatch. The
-table is signoff's spec/table.md of that run, copied unchanged.
+In every bench input_stage and summing_stage are simulated from their
+extracted netlists (with C parasitics, fingers merged); the other cells from
+their schematics. signoff calls a figure "on the schematic" while any cell of
+its bench is not extracted, so every analog row reads so. The rows of the
+calibration transient take 3 mismatch samples at each of tt, slow and fast
+(the whole-circuit row 3 at tt only), the rows of the trim bench and the model
+20 at each, all with fixed seeds; the other analog rows run each corner once
+without mismatch. The logic and flow rows have no analog corner and are
+printed at tt. The table is signoff's spec/table.md of that run, copied
+unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,13 +66,29 @@ table is signoff's spec/table.md of that run, copied unchanged.
 | Quiescent analog supply current | at most 200 | 162.67 | uA | tt | 162.67 | 162.67 | met on the schematic |
 | Open-loop DC gain with the full load | at least 85 | 91.009 | dB | fast | 91.009 | 94.545 | met on the schematic (stretch) |
 | DC power supply rejection, unity-gain buffer | at least 70 | 93.717 | dB | fast_cold | 93.717 | 107.68 | met on the schematic (stretch) |
-| Trim code of the noiseless model against the transistor search | at most 1 |  | codes |  |  |  | not measured |
-| Failed checks of the self-checking search bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Trim code of the noiseless model against the transistor search | at most 1 | 1 | codes | slow sample 10 | 0 | 1 | met on the schematic |
+| Failed checks of the self-checking search bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs left unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners | at least 0 | 798.59 | ns | tt | 798.59 | 798.59 | met |
+| Worst hold slack, slow and fast corners | at least 0 | 0.1289 | ns | tt | 0.1289 | 0.1289 | met |
 | Phase margin, unity-gain buffer, at ff, 3.6 V, -40 C | at least 50 | 52.235 | deg | fast_cold | 52.235 | 52.235 | met on the schematic |
+
+The model's residual offset over 10,000 drawn parts a corner, with decision
+noise, beside the transistor search of the same 20 samples (`python3
+model/residual_mc.py` on the model bench's runs of that sign-off run, which
+`make residual-mc` repeats on its own):
+
+| Corner | Model sigma | Model 99.9 % | Model largest | Transistors sigma | Transistors largest | Unit |
+|---|---|---|---|---|---|---|
+| tt | 0.075 | 0.150 | 0.158 | 0.058 | 0.122 | mV |
+| slow | 0.080 | 0.161 | 0.185 | 0.100 | 0.153 | mV |
+| fast | 0.070 | 0.145 | 0.158 | 0.053 | 0.129 | mV |
+
+The ratios of the sigmas, 1.28, 0.80 and 1.32, lie inside the scatter of a
+sigma taken from 20 samples (about 30 % either way), and pooled over the three
+corners the two agree within 2 % (0.075 against 0.077 mV rms). No drawn part
+exceeds 0.5 mV. The datasheet explains how the parts are drawn.
 
 ## Ports
 
@@ -126,10 +145,11 @@ make test           # signoff run on every configuration in signoff/, then the o
 
 `make calibration` builds everything, then simulates the whole IP with its
 search logic from en for 240 us at tt, on the two samples of the mismatch draw
-`--seed 2` (signoff sim runs no fewer than two). For each sample it prints the
-final code, ready_us (en to ready), reference_ready_us (start-up of the DAC
-reference), residual_offset_mv and settle_us (en to the output within 1 mV),
-then the three calibration rows. Sample 20001 ends on code 75, eleven codes
+`--seed 2` (signoff sim runs no fewer than two). It prints, over the two
+samples, the range of the final code, ready_us (en to ready),
+reference_ready_us (start-up of the DAC reference), residual_offset_mv and
+settle_us (en to the output within 1 mV), then the three calibration rows;
+each sample's own figures are in its run.log. Sample 20001 ends on code 75, eleven codes
 from mid-scale, and sample 20002 on code 66. Each run's deck, log and
 waveforms (calibration.txt) land in build/calibration/spec/calibration/. It
 takes about 3 minutes on two cores after the build.
@@ -137,7 +157,8 @@ takes about 3 minutes on two cores after the build.
 `make test` is what CI runs. Its report lands in build/signoff/NAME/ for each
 configuration: report.json with the verdict and every figure, spec/table.md
 with the rows, and each run's deck and log under spec/BENCH/. The pending list
-is printed last.
+is printed last. On this 8-core machine it takes about 26 minutes after the
+build.
 
 Other targets, none of them run by CI:
 
