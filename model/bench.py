@@ -7,13 +7,14 @@ second run with the calibration's input switches and divider.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from calibration import BITS, MID_CODE, Part  # noqa: E402
+from loop_gain import SimulationError, run, write_spiceinit  # noqa: E402
 import measure  # noqa: E402
 
 INTEGRATION = 13e-6        # rst falling to the synchroniser's sample of cmp
@@ -22,21 +23,6 @@ SWEEP = "dc vshift -0.3 0.3 0.02"
 SWEEP_POINTS = 31
 NOISE = "noise v(out) vnoise dec 20 1k 100meg 1"
 POLY_RESISTORS = ("n.xdiv.xr1.nr1", "n.xdiv.xr2.nr1", "n.xdut.xamp.xref.xrd.nr1")
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def run(folder, name, lines):
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}")
-    return log
 
 
 def preamble(root, header, netlist, circuit):
@@ -111,13 +97,6 @@ def noise_deck(start):
     return lines
 
 
-def write_spiceinit(folder, pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {osdi}/{model}.osdi" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def part_from_runs(folder, log, noise_log, vdd, dvdd):
     offsets = measure.read_offsets(log)
     gain, level = measure.comparator(measure.read_columns(folder / "comparator.txt"), vdd / 2, dvdd)
@@ -152,8 +131,8 @@ def main():
     root = Path.cwd()
     write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
     try:
-        log = run(folder, "blocks", dc_deck(preamble(root, header, netlist, "blocks.cir")))
-        noise_log = run(folder, "noise", noise_deck(preamble(root, header, netlist, "noise.cir")))
+        log = run(dc_deck(preamble(root, header, netlist, "blocks.cir")), folder, "blocks")
+        noise_log = run(noise_deck(preamble(root, header, netlist, "noise.cir")), folder, "noise")
         part, resistors = part_from_runs(folder, log, noise_log, vdd, dvdd)
         search_code = measure.read_search(log)
         search_residual = measure.read_residual(log)

@@ -4,6 +4,8 @@
 import textwrap
 from pathlib import Path
 
+from sheet_wires import split
+
 PORTS = [("iopin", "avdd"), ("iopin", "vss"), ("ipin", "ibias"), ("opin", "vcn"), ("opin", "vbp"),
          ("opin", "vcp"), ("opin", "vrn"), ("opin", "vrp"), ("opin", "vabp"), ("opin", "vabn"),
          ("opin", "vqp"), ("opin", "vqn"), ("opin", "ifold"), ("opin", "bias_ok")]
@@ -251,23 +253,6 @@ def buffer_leg(devices, x, top, pins_at, source_point, net):
     pins_at[out_net] = (x + 60, top + NODE_Y)
 
 
-def split(wire_list, points):
-    """Cuts every wire where another wire ends or a label sits on it, so xschem sees each
-    joint. A point of another net on a wire would be a short, so it stops the script."""
-    result = []
-    for x1, y1, x2, y2, net in wire_list:
-        cuts = [(px, py) for (px, py), nets in points.items()
-                if (x1 == x2 == px and min(y1, y2) < py < max(y1, y2))
-                or (y1 == y2 == py and min(x1, x2) < px < max(x1, x2))]
-        for point in cuts:
-            if points[point] != {net}:
-                raise SystemExit(f"draw_bias_network.py: {sorted(points[point])} meet {net} at {point}")
-        cuts.sort(key=lambda p: abs(p[0] - x1) + abs(p[1] - y1))
-        chain = [(x1, y1)] + cuts + [(x2, y2)]
-        result += [(a[0], a[1], b[0], b[1], net) for a, b in zip(chain, chain[1:])]
-    return result
-
-
 def main():
     global wires
     text("bias_network (typed out by draw_bias_network.py)", -200, TOP - 300, 0.4)
@@ -310,7 +295,7 @@ def main():
         points.setdefault((x2, y2), set()).add(net)
     for point, net in label_points.items():
         points.setdefault(point, set()).add(net)
-    wires = split(wires, points)
+    wires = split(wires, points, "draw_bias_network.py")
     named = {net for _, net in PORTS} | set(label_points.values())
     order = []
     for _, devices in LEGS:
