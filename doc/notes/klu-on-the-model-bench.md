@@ -7,9 +7,9 @@ use, the same deck took 115 s, each operating point 4.5 to 6.6 s against 1.3
 to 2.0 s.
 
 ## Cause
-As in the calibration at cold (note: matrix fill-in at cold), the ordering
-that each solver picks decides the fill-in, and for this circuit's DC matrix
-KLU's is the worse one.
+Not found. The calibration at cold showed the opposite (note: matrix fill-in
+at cold), where Sparse filled the matrix in and KLU was the faster, so the
+better solver depends on the analysis and the circuit.
 
 ## Fix
 The model bench keeps the default solver. Its noise deck could not use KLU in
