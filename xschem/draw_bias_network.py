@@ -4,7 +4,7 @@
 import textwrap
 from pathlib import Path
 
-from sheet_wires import split
+from sheet_wires import joints, split
 
 PORTS = [("iopin", "avdd"), ("iopin", "vss"), ("ipin", "ibias"), ("opin", "vcn"), ("opin", "vbp"),
          ("opin", "vcp"), ("opin", "vrn"), ("opin", "vrp"), ("opin", "vabp"), ("opin", "vabn"),
@@ -289,12 +289,7 @@ def main():
 
     # Unnamed nets are numbered by xschem in the order their first wire appears, so their
     # wires go first, in device order, which keeps the names that benches/nodesets.inc uses.
-    points = {}
-    for x1, y1, x2, y2, net in wires:
-        points.setdefault((x1, y1), set()).add(net)
-        points.setdefault((x2, y2), set()).add(net)
-    for point, net in label_points.items():
-        points.setdefault(point, set()).add(net)
+    points = joints(wires, label_points)
     wires = split(wires, points, "draw_bias_network.py")
     named = {net for _, net in PORTS} | set(label_points.values())
     order = []

@@ -16,3 +16,14 @@ def split(wire_list, points, script):
         chain = [(x1, y1)] + cuts + [(x2, y2)]
         result += [(a[0], a[1], b[0], b[1], net) for a, b in zip(chain, chain[1:])]
     return result
+
+
+def joints(wire_list, label_points):
+    """Nets met at every wire end and label point."""
+    points = {}
+    for x1, y1, x2, y2, net in wire_list:
+        points.setdefault((x1, y1), set()).add(net)
+        points.setdefault((x2, y2), set()).add(net)
+    for point, net in label_points.items():
+        points.setdefault(point, set()).add(net)
+    return points

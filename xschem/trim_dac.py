@@ -2,7 +2,7 @@
 """Writes xschem/trim_dac.sch: the unit array of the trim DAC, one instance a device."""
 import os
 
-from sheet_wires import split
+from sheet_wires import joints, split
 
 UNIT_W = 0.5  # um, one finger
 DEVICE_L = "10u"
@@ -206,12 +206,7 @@ text("PA and PB, 0.5/0.5: each steers the drain of a current source,\n"
 # Unnamed nets are numbered by xschem in the order their first wire appears, so the
 # wires of the inner nodes go first, in device order, which keeps the names that
 # benches/nodesets.inc uses.
-points = {}
-for x1, y1, x2, y2, net in wires:
-    points.setdefault((x1, y1), set()).add(net)
-    points.setdefault((x2, y2), set()).add(net)
-for point, net in label_points.items():
-    points.setdefault(point, set()).add(net)
+points = joints(wires, label_points)
 wires = split(wires, points, "trim_dac.py")
 named = {net for _, net in ports} | {"sh"} | {f"s{bit}" for bit in range(BITS)}
 inner_order = []

@@ -149,16 +149,16 @@ search logic from en for 240 us at tt, on the two samples of the mismatch draw
 samples, the range of the final code, ready_us (en to ready),
 reference_ready_us (start-up of the DAC reference), residual_offset_mv and
 settle_us (en to the output within 1 mV), then the three calibration rows;
-each sample's own figures are in its run.log. Sample 20001 ends on code 75, eleven codes
+each sample's own figures are in its run.log. On commit f497144 sample 20001 ended on code 75, eleven codes
 from mid-scale, and sample 20002 on code 66. Each run's deck, log and
 waveforms (calibration.txt) land in build/calibration/spec/calibration/. It
-takes about 3 minutes on two cores after the build.
+took 3 minutes on two cores after the build in that run.
 
 `make test` is what CI runs. Its report lands in build/signoff/NAME/ for each
 configuration: report.json with the verdict and every figure, spec/table.md
 with the rows, and each run's deck and log under spec/BENCH/. The pending list
-is printed last. On this 8-core machine it takes about 26 minutes after the
-build.
+is printed last. On this 8-core machine `.ci/run`, which is mostly
+`make test`, took 26 min 19 s on a fresh clone of commit b9e0c7e.
 
 Other targets, none of them run by CI:
 
