@@ -3,24 +3,25 @@
 .include $ROOT/spice/opamp_ctl.spice
 .include $ROOT/benches/run_mode.inc
 
-* in_p and in_n reach mid-supply through their own S3 and S4, as in
-* calibration. in_p's side has the test offset in series: vtest holds it, and
-* eprev adds 1 mV of either sign during the previous decisions, so that the
-* one measured starts from their rail. Each decision is a 16 us slot with the
-* reset in its first microsecond, as the logic runs them; two decisions of the
-* same sign come before the one measured.
+* The amplifier's inputs are cm and inn, as in the DC benches, so that every
+* guess in nodesets.inc finds its node. They reach mid-supply through their own
+* S3 and S4, as in calibration. The cm side has the test offset in series:
+* vtest holds it, and eprev adds 1 mV of either sign during the previous
+* decisions, so that the one measured starts from their rail. Each decision is
+* a 16 us slot with the reset in its first microsecond, as the logic runs them;
+* two decisions of the same sign come before the one measured.
 .param previous=2
 vprevious slots 0 {previous}
 rprevious slots 0 1meg
 xdiv avdd 0 mid_ip mid_divider
-xsw_p avdd 0 pin_p pin_n mid_p in_p unused_p cal cal_n input_switches
-xsw_n avdd 0 pin_p pin_n mid_ip unused_n in_n cal cal_n input_switches
+xsw_p avdd 0 pin_p pin_n mid_p cm unused_p cal cal_n input_switches
+xsw_n avdd 0 pin_p pin_n mid_ip unused_n inn cal cal_n input_switches
 rpin_p pin_p mid 1k
 rpin_n pin_n mid 1k
 vtest mid_x mid_ip dc 0
 vprev prev 0 pulse(1 0 {16u*previous} 10n 10n 1 2)
 eprev mid_p mid_x prev 0 1m
-xdut avdd dvdd 0 in_p in_n out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
+xdut avdd dvdd 0 cm inn out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
 + cal cal_n bias_ok opamp_ctl
 xdown avdd dvdd 0 cal cal_n out cmp level_down
 rload out mid 10k
