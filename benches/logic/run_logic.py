@@ -25,10 +25,29 @@ def run_folder():
     return ROOT / "build" / "logic"
 
 
+class BenchError(RuntimeError):
+    pass
+
+
 def summary_value(lines, name):
-    pattern = re.compile(rf"^{name} = (\d+)$")
-    values = [int(m.group(1)) for m in map(pattern.match, lines) if m]
-    return values[0] if len(values) == 1 else None
+    """The one 'name = N' line; a repeated or garbled line gives None."""
+    found = [line for line in lines if line.split("=")[0].strip() == name]
+    if len(found) != 1:
+        return None
+    match = re.match(rf"^{name} = (\d+)$", found[0].rstrip())
+    return int(match.group(1)) if match else None
+
+
+def read_summary(lines, figure):
+    """(figure, checks) of one run."""
+    value = summary_value(lines, figure)
+    checks = summary_value(lines, "checks")
+    if value is None or checks is None:
+        raise BenchError(f"no single '{figure} = N' and 'checks = N'")
+    # a bench that checked nothing has a zero figure that proves nothing
+    if checks == 0:
+        raise BenchError("ran no checks")
+    return value, checks
 
 
 def compile_bench(top, folder):
@@ -65,13 +84,11 @@ def run_bench(top, program, figure, folder):
     if any(line.startswith("watchdog:") for line in lines):
         print(f"error: {top} ended on its watchdog, see {log}", file=sys.stderr)
         return None
-    value = summary_value(lines, figure)
-    checks = summary_value(lines, "checks")
-    if value is None or checks is None:
-        print(f"error: {top} printed no single '{figure} = N' and 'checks = N', see {log}",
-              file=sys.stderr)
+    try:
+        return read_summary(lines, figure)
+    except BenchError as error:
+        print(f"error: {top} {error}, see {log}", file=sys.stderr)
         return None
-    return value, checks
 
 
 def main():
@@ -88,16 +105,15 @@ def main():
     if None in programs:
         return 1
 
-    status = 0
-    for (top, figure, checks_name), program in zip(BENCHES, programs):
-        result = run_bench(top, program, figure, folder)
-        if result is None:
-            status = 1
-            continue
-        value, checks = result
+    # Figures are printed only once every bench is sound.
+    results = [run_bench(top, program, figure, folder)
+               for (top, figure, _), program in zip(BENCHES, programs)]
+    if None in results:
+        return 1
+    for (_, figure, checks_name), (value, checks) in zip(BENCHES, results):
         print(f"{checks_name} = {checks}")
         print(f"{figure} = {value}")
-    return status
+    return 0
 
 
 if __name__ == "__main__":
