@@ -105,6 +105,12 @@ def stability_figures(points):
     """Least phase margin and where it was found."""
     if not points:
         raise SimulationError("no loop-gain point")
+    # a margin outside 0 to 180 deg is a wrapped or unstable phase
+    for point in points:
+        margin = 180 + point["phase_deg"]
+        if not 0 <= margin <= 180:
+            raise SimulationError(f"code {point['code']}, cm {point['cm']:.3f} V: "
+                                  f"phase margin {margin:.6g} deg outside 0 to 180")
     worst = min(points, key=lambda point: 180 + point["phase_deg"])
     return {"pm_deg": 180 + worst["phase_deg"],
             "crossover_mhz": worst["ugf_hz"] / 1e6}, worst

@@ -9,6 +9,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_gain  # noqa: E402
@@ -108,6 +109,13 @@ class Figures(unittest.TestCase):
     def test_missing_mid_point_fails(self):
         with self.assertRaises(loop_gain.SimulationError):
             loop_gain.openloop_figures([point(64, 0.0, 80.0, 0.9e6, -110.0)], 1.65)
+
+    def test_margin_outside_0_to_180_fails(self):
+        for name in ("loop_wrapped_phase.log", "loop_negative_margin.log"):
+            points = loop_gain.parse_points((CASES / name).read_text())
+            self.assertGreater(len(points), 1)
+            with self.subTest(name), self.assertRaises(loop_gain.SimulationError):
+                loop_gain.stability_figures(points)
 
     def test_garbled_result_line_is_not_read(self):
         log = ("loop code=64 cm=1.65 gain_db=80 ugf_hz=9e5 phase_deg=-110\n"
