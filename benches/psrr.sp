@@ -19,9 +19,16 @@ alter vavdd ac = 1
 let gain = 1000
 ac dec 10 0.1 10
 meas ac gain find vdb(out) at=0.1
+* Below -160 dB (10 nV a volt) the response can't be told from rounding and
+* gmin paths, and would read as a huge rejection, so no figure is printed.
+let floor = -160
 if gain < 999
-  let psrr = -gain
-  echo "psrr_db = $&psrr"
+  if gain > floor
+    let psrr = -gain
+    echo "psrr_db = $&psrr"
+  else
+    echo "psrr: response $&gain dB below the $&floor dB floor"
+  end
 end
 .endc
 .end
