@@ -8,6 +8,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
@@ -147,12 +148,20 @@ def sweep_file(folder, gain, level, mid=1.65, logic=1.2, balance=2e-3, rows=None
 
 class Comparator(unittest.TestCase):
     def test_known_gain_and_level_of_either_sign(self):
+        # gain 56000; cmp ramps over 40 mV of out, so the 20 mV points
+        # interpolate its crossing exactly
+        for name, level_mv in (("comparator_plus_11mv.txt", 11.0), ("comparator_minus_7mv.txt", -7.0)):
+            with self.subTest(name):
+                columns = measure.read_columns(CASES / name)
+                gain, found_mv = measure.comparator(columns, 1.65, 1.2)
+                self.assertAlmostEqual(gain / 56000.0, 1.0, places=3)
+                self.assertAlmostEqual(found_mv, level_mv, delta=0.01)
+
+    def test_stepped_comparator_level_within_half_a_point(self):
         with tempfile.TemporaryDirectory() as folder:
             for level in (0.011, -0.011):
                 columns = measure.read_columns(sweep_file(folder, 56000.0, level))
                 gain, level_mv = measure.comparator(columns, 1.65, 1.2)
-                self.assertAlmostEqual(gain / 56000.0, 1.0, places=3)
-                # cmp steps between the points either side of mid + level
                 self.assertAlmostEqual(level_mv, level * 1000, delta=10.0)
                 self.assertEqual(math.copysign(1, level_mv), math.copysign(1, level))
 
@@ -244,15 +253,37 @@ class ResidualRuns(unittest.TestCase):
             figures = residual_mc.summary(order)
             self.assertAlmostEqual(figures["largest_mv"], 0.6)
             self.assertAlmostEqual(figures["mean_mv"], -0.0875)
+            self.assertAlmostEqual(figures["sigma_mv"], math.sqrt(0.381875 / 3))
+            self.assertAlmostEqual(figures["p999_mv"], 0.6)
             self.assertEqual(figures["over_limit"], 1)
+
+    def test_p999_below_the_largest(self):
+        # of 10000 magnitudes, index 9990 is the first of nine at 0.2 mV
+        magnitudes = [0.1] * 9990 + [0.2] * 9 + [0.4]
+        values = [value if index % 2 else -value for index, value in enumerate(magnitudes)]
+        figures = residual_mc.summary(values)
+        self.assertAlmostEqual(figures["p999_mv"], 0.2)
+        self.assertAlmostEqual(figures["largest_mv"], 0.4)
 
     def test_draws_round_within_half_a_step(self):
         part, residual = residual_mc.read_run(PART + "transistors code=71 residual_mv=0.0171\n")
         quiet = Part(untrimmed_mv=part.untrimmed_mv, weights_mv=part.weights_mv,
                      half_shift_mv=part.half_shift_mv, gain=part.gain, level_mv=part.level_mv)
-        drawn = residual_mc.draw([(quiet, residual), (quiet, -residual)], 400, 1)
+        samples = [(quiet, residual), (ideal_part(1.3), -residual)]
+        drawn = residual_mc.draw(samples, 400, 1)
         self.assertLessEqual(max(abs(value) for value in drawn), 0.2)
-        self.assertEqual(drawn, residual_mc.draw([(quiet, residual), (quiet, -residual)], 400, 1))
+        self.assertEqual(drawn, residual_mc.draw(samples, 400, 1))
+        self.assertNotEqual(drawn, residual_mc.draw(samples, 400, 2))
+
+    def test_draws_take_each_sample_in_turn(self):
+        # steps of 0.25 mV and of 1 mV: only the coarse part leaves more
+        # than half a fine step
+        fine = ideal_part(1.0)
+        coarse = ideal_part(3.0, step=1.0, half=0.5)
+        drawn = residual_mc.draw([(fine, 0.0), (coarse, 0.0)], 400, 1)
+        self.assertLessEqual(max(abs(value) for value in drawn[0::2]), 0.125 + 1e-9)
+        self.assertLessEqual(max(abs(value) for value in drawn[1::2]), 0.5 + 1e-9)
+        self.assertGreater(max(abs(value) for value in drawn[1::2]), 0.4)
 
 
 if __name__ == "__main__":
