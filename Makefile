@@ -1,6 +1,10 @@
 # dactrimopamp build and checks
 
-PDK_ROOT ?= /opt/pdk
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2)
+endif
+endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 

@@ -220,11 +220,12 @@ def main(argv):
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
+        pdk_root = os.environ["PDK_ROOT"]
     except (KeyError, ValueError) as error:
         print(f"loop_gain: missing or bad signoff environment: {error}", file=sys.stderr)
         return 2
     root = Path.cwd()
-    write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    write_spiceinit(folder, pdk_root)
     start = preamble(root, header, netlist)
     failed = 0
     points = []

@@ -3,7 +3,11 @@
 set -euo pipefail
 
 project=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
+if [ -z "${FLOW_HOME:-}" ]; then
+  echo "flow: FLOW_HOME is not set" >&2
+  exit 1
+fi
+flow_home=$FLOW_HOME
 work=${SIGNOFF_DIR:-$project/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)

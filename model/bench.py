@@ -125,11 +125,12 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
+        pdk_root = os.environ["PDK_ROOT"]
     except (KeyError, ValueError) as error:
         print(f"model: missing or bad signoff environment: {error}", file=sys.stderr)
         return 2
     root = Path.cwd()
-    write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    write_spiceinit(folder, pdk_root)
     try:
         log = run(dc_deck(preamble(root, header, netlist, "blocks.cir")), folder, "blocks")
         noise_log = run(noise_deck(preamble(root, header, netlist, "noise.cir")), folder, "noise")

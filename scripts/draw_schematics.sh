@@ -3,7 +3,11 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-export PDK_ROOT="${PDK_ROOT:-/opt/pdk}" PDK=ihp-sg13g2
+if [ -z "${PDK_ROOT:-}" ]; then
+  echo "draw_schematics: PDK_ROOT is not set" >&2
+  exit 1
+fi
+export PDK_ROOT PDK=ihp-sg13g2
 rcfile="$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
 work="$root/build/schematics"
 width=1600

@@ -30,9 +30,15 @@ for tool in ngspice xschem iverilog vvp klayout openroad yosys signoff; do
     missing=1
   fi
 done
-kit="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"
+for name in PDK_ROOT FLOW_HOME; do
+  if [ -z "${!name:-}" ]; then
+    echo "setup: $name is not set" >&2
+    exit 1
+  fi
+done
+kit="$PDK_ROOT/ihp-sg13g2"
 for file in "$kit/libs.tech/ngspice/models/cornerMOShv.lib" "$kit/libs.tech/xschem/xschemrc" \
-            "${FLOW_HOME:-/opt/orfs/flow}/Makefile"; do
+            "$FLOW_HOME/Makefile"; do
   if [ ! -f "$file" ]; then
     echo "setup: $file is missing" >&2
     missing=1

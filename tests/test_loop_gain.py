@@ -178,7 +178,8 @@ class KnownLoop(unittest.TestCase):
             (self.root / f"benches/{name}").write_text((ROOT / f"benches/{name}").read_text())
         # run_mode.inc drives the control lines through the kit's buffer, which
         # signoff's header loads with the thin-oxide models.
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        self.assertIn("PDK_ROOT", os.environ, "PDK_ROOT is not set")
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
         (self.folder / "header.spice").write_text(
             f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
             f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
@@ -212,6 +213,18 @@ class KnownLoop(unittest.TestCase):
         done = self.run_command("openloop", self.folder, self.root)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("ugf_ratio", done.stdout)
+
+    def test_missing_kit_fails(self):
+        environment = dict(os.environ, SIGNOFF_DIR=str(self.folder),
+                           SIGNOFF_HEADER=str(self.folder / "header.spice"),
+                           SIGNOFF_NETLIST=str(self.folder / "cells.spice"),
+                           SIGNOFF_VDD="3.3", SIGNOFF_DVDD="1.2")
+        del environment["PDK_ROOT"]
+        done = subprocess.run([sys.executable, str(ROOT / "benches/loop_gain.py"), "stability"],
+                              cwd=self.root, env=environment, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 2)
+        self.assertIn("PDK_ROOT", done.stderr)
+        self.assertFalse((self.folder / ".spiceinit").exists())
 
     def test_missing_environment_fails(self):
         done = subprocess.run([sys.executable, str(ROOT / "benches/loop_gain.py"), "openloop"],

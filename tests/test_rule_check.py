@@ -202,7 +202,8 @@ class RuleCheckTest(unittest.TestCase):
 
     # the values and layers agree with the kit on this machine
     def test_kit_values(self):
-        tech = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech")
+        self.assertIn("PDK_ROOT", os.environ, "PDK_ROOT is not set")
+        tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech")
         with open(os.path.join(tech, "drc", "rule_decks", "sg13g2_tech_default.json")) as f:
             kit = json.load(f)["drc_rules"]
         self.assertEqual(kit["LU_b"], rule_check.LU_B_UM)
