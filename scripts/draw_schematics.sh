@@ -12,7 +12,7 @@ rcfile="$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
 work="$root/build/schematics"
 width=1600
 
-for tool in xschem rsvg-convert python3; do
+for tool in xschem rsvg-convert pngquant python3; do
   if ! command -v "$tool" >/dev/null; then
     echo "draw_schematics: $tool is not on PATH" >&2
     exit 1
@@ -56,6 +56,10 @@ for cell in "${cells[@]}"; do
     --script "$work/print.tcl" "$sch")
   [ -s "$work/$cell.svg" ] || { echo "draw_schematics: xschem wrote no SVG of $cell" >&2; exit 1; }
   python3 "$root/scripts/crop_svg.py" "$work/$cell.svg" "$work/$cell.cropped.svg"
-  rsvg-convert -w "$width" -b white -o "$root/doc/schematics/$cell.png" "$work/$cell.cropped.svg"
+  rsvg-convert -w "$width" -b white -o "$work/$cell.png" "$work/$cell.cropped.svg"
+
+  # A schematic needs few colours; a 32-colour palette without dithering
+  # keeps the largest sheets near a quarter of their full-colour size.
+  pngquant --force --speed 1 --nofs --strip --output "$root/doc/schematics/$cell.png" 32 "$work/$cell.png"
   echo "doc/schematics/$cell.png"
 done

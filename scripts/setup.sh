@@ -7,6 +7,8 @@ command -v make >/dev/null || packages+=(make)
 command -v python3 >/dev/null || packages+=(python3)
 command -v sed >/dev/null || packages+=(sed)
 command -v rsvg-convert >/dev/null || packages+=(librsvg2-bin)
+# The schematic pictures are cut to a small palette, so that none passes 200 kB.
+command -v pngquant >/dev/null || packages+=(pngquant)
 # The datasheet's plots use Debian's matplotlib, under the system's python3.
 /usr/bin/python3 -c "import matplotlib" 2>/dev/null || packages+=(python3-matplotlib)
 # OpenROAD-flow-scripts times each step with GNU time.
