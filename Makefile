@@ -1,5 +1,6 @@
 # dactrimopamp build and checks
 
+# kit from the environment
 ifneq ($(MAKECMDGOALS),clean)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2)
@@ -24,21 +25,21 @@ all: setup netlists rtl layout extracted
 setup:
 	@bash scripts/setup.sh
 
-# schematics
-# xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
+# netlists from xschem
 netlists: $(NETLISTS)
 
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-# pictures of every schematic in doc/schematics
+# schematic pictures
 schematics:
 	@bash scripts/draw_schematics.sh
 
-# drawn blocks: GDS in build/layout, and the picture in doc/layout
+# drawn blocks
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LAYOUTS := input_stage summing_stage
 
@@ -54,18 +55,16 @@ $(VVP): $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
-# trim_search's testbench and reset test in Icarus, as sign-off runs them
+# Icarus testbench and reset test
 logic:
 	python3 benches/logic/run_logic.py build/logic
 
-# main job: calibration transients at typical on the two mismatch samples of
-# the draw --seed 2 (signoff sim runs two samples at least); sample 20001 ends
-# on a code well away from mid-scale
+# The calibration runs the two samples of --seed 2, since signoff sim runs no
+# fewer than two, and sample 20001 ends on a code well away from mid-scale.
 calibration: all
 	signoff sim $(CONFIG) calibration --corner tt --samples 2 --seed 2 -j 2 --out build/calibration
 
-# design-review runs, once at typical: one DAC step against gm1 and the unit
-# current, and the calibration with ibias 20 us after en
+# design-review runs at typical
 review: all
 	signoff sim $(CONFIG) dac_review --corner tt --samples 0
 	$(MAKE) --no-print-directory late-ibias
@@ -73,39 +72,38 @@ review: all
 late-ibias: all
 	signoff sim $(CONFIG) calibration --corner tt --samples 0 --at ibias_delay=20u
 
-# initial guesses for the operating points of the benches, from tt, slow and fast
+# operating-point guesses
 nodesets: all
 	signoff sim $(CONFIG) nodesets --corner tt,slow,fast -j 3 --out build/nodesets
 	python3 scripts/write_nodesets.py $(foreach c,tt slow fast,build/nodesets/spec/nodesets/$(c)/nodes.txt) \
 	  benches/nodesets.inc
 
-# 200 mismatch samples of untrimmed offset and trim span at each corner
+# untrimmed offset and trim span
 offset-mc: all
 	signoff sim $(CONFIG) offset --corner tt,slow,fast --samples 200 -j $(JOBS) --out build/offset-mc
 	python3 scripts/offset_summary.py build/offset-mc/spec/offset 200
 
-# the model's residual offset over many drawn parts at tt, slow and fast, beside
-# the transistor search of the model bench's 20 samples
+# model residual over drawn parts
 residual-mc: all
 	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 20 -j $(JOBS) --out build/residual-mc
 	python3 model/residual_mc.py build/residual-mc/spec/model build/residual-mc/residuals.csv
 
-# the datasheet's plots in doc/plots, from the sign-off run of make test
-# (stability, openloop and model) and the sample 20001 of make calibration
+# The plots read the sign-off run of make test and sample 20001 of make
+# calibration, so both must have run first.
 plots:
 	/usr/bin/python3 scripts/plots.py build/signoff/dactrimopamp/spec \
 	  build/calibration/spec/calibration/tt_sample_20001 doc/plots
 
-# Vds - Vdsat of the signal path at fast and slow; the device probes need the
-# schematics, since extracted devices are renumbered
+# The device probes of the Vds - Vdsat margins need the schematics, since
+# extracted devices are renumbered.
 margins: all
 	signoff sim $(CONFIG) margins --corner fast,slow --samples 0 --schematic
 
-# the project's own measurements and checks
+# project unit tests
 unit-tests:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-# every configuration, then what is still open
+# every configuration, then pending
 test: all unit-tests rule-check
 	@set -e; for c in $(CONFIGS); do \
 	  case $$c in *.limits.toml) continue;; esac; \
@@ -117,7 +115,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# cell-level decks, outside sign-off
+# cell-level decks
 cell-benches: all
 	@set -e; for d in benches/cells/*.sp; do \
 	  n=$$(basename $$d .sp); mkdir -p build/cells/$$n; \
@@ -128,26 +126,25 @@ cell-benches: all
 	  grep -E '^[a-z_0-9]+ *= ' build/cells/$$n/$$n.log || true; \
 	done
 
-# the stock OpenROAD flow of trim_search, into build/flow
+# stock OpenROAD flow
 flow:
 	env -u SIGNOFF_DIR bash flow/run.sh
 
 clean:
 	rm -rf build
 
-# the project's own check of kit rules LU.b and the wide-line spaces, on the drawn blocks
-# Magic's extraction with each device's parallel fingers merged, which the
-# benches of the whole IP simulate (layout/merge_fingers.py says why)
+# merged extraction of drawn blocks
 extracted: layout netlists
 	@set -e; for c in $(LAYOUTS); do \
 	  signoff extract signoff/$$c.toml $$c; \
 	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; \
 	done
 
+# LU.b and wide-line spaces
 rule-check: layout
 	python3 layout/rule_check.py $(LAYOUTS:%=build/layout/%.gds)
 
-# the specification's crossings, once outside CI (signoff/crossings/crossings.toml)
+# specification crossings outside CI
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,ss_bcs,ff_wcs
 crossings: all
 	signoff sim signoff/crossings/crossings.toml swing margins comparator stability trim --corner $(CROSSINGS) --samples 0 --schematic -j $(JOBS) --out build/crossings

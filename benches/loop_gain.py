@@ -105,7 +105,7 @@ def stability_figures(points):
     """Least phase margin and where it was found."""
     if not points:
         raise SimulationError("no loop-gain point")
-    # a margin outside 0 to 180 deg is a wrapped or unstable phase
+    # wrapped or unstable phase
     for point in points:
         margin = 180 + point["phase_deg"]
         if not 0 <= margin <= 180:

@@ -3,6 +3,8 @@
 set -euo pipefail
 
 project=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+
+# flow install
 if [ -z "${FLOW_HOME:-}" ]; then
   echo "flow: FLOW_HOME is not set" >&2
   exit 1
@@ -56,6 +58,7 @@ setup=""
 hold=""
 for corner in slow_1p08V_125C fast_1p32V_m40C; do
   log=$work/slack_$corner.log
+  # inputs present
   for file in "$results/6_final.odb" "$results/6_final.spef" "$lib_dir/sg13g2_stdcell_$corner.lib"; do
     [ -s "$file" ] || fail "$file is missing"
   done
@@ -63,6 +66,8 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
     SPEF=$results/6_final.spef SDC=$project/flow/constraint.sdc REPORT=$work/$corner \
     openroad -no_init -no_splash -threads 2 -exit "$project/flow/slack.tcl" > "$log" 2>&1 \
     || { tail -n 20 "$log" >&2; fail "timing at $corner stopped, see $log"; }
+
+  # worst of both corners
   for name in setup hold; do
     value=$(awk -v key="${name}_slack_ns" '$1 == key && $2 ~ /^-?[0-9]+\.[0-9]+$/ { print $2 }' "$log")
     [ "$(wc -w <<< "$value")" -eq 1 ] || fail "no ${name}_slack_ns in $log"
@@ -73,6 +78,7 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
   done
 done
 
+# sign-off figures
 echo "violations = $violations"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"

@@ -57,12 +57,12 @@ def dc_deck(start):
               "let failed = 0", "let got = 0", "let seen = 0", "let code = 0", "let trial = 0",
               "let try = 0", "let bitvalue = 0", "let level = 0"]
 
-    # run offsets at mid-scale and next to it, for the bit weights
+    # bit weights from run offsets
     lines += ["alterparam s_cal = 0"]
     for code in (MID_CODE,) + measure.WEIGHT_CODES:
         lines += offset_point("run", code)
 
-    # comparator: out swept by the servo's target, cmp read on level_down
+    # comparator sweep
     lines += ["alterparam s_cal = 1"] + set_code(MID_CODE)
     lines += ["reset", "destroy all", "let got = 0", SWEEP, "let got = length(v(out))",
               f"if got < {SWEEP_POINTS}", "  let failed = failed + 1", "end",
@@ -79,7 +79,7 @@ def dc_deck(start):
     lines += ["  if seen > 0", "    let code = try", "  end", "  let trial = trial/2", "end",
               "echo \"search code=$&code\""]
 
-    # run offset at the searched code
+    # offset at the searched code
     lines += ["alterparam s_cal = 0", "let bitvalue = 64",
               "foreach line c6 c5 c4 c3 c2 c1 c0", "  let level = 0",
               "  if floor(code/bitvalue) % 2 = 1", "    let level = 1", "  end",
@@ -150,7 +150,7 @@ def main():
           f"{part.noise_mv * 1000:.4g} uV rms (an estimate from .noise)")
     print(f"codes: model {model_code}, transistors {search_code}; residual at the model's code "
           f"{part.residual_mv(model_code):.4f} mV (model)")
-    # analog figures beside the count show that each sample has its own mismatch
+    # per-sample analog figures
     print(f"untrimmed_offset_mv = {part.untrimmed_mv:.6g}")
     print(f"cal_offset_mv = {part.cal_offset_mv(MID_CODE):.6g}")
     print(f"model_code = {model_code}")

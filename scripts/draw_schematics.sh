@@ -12,6 +12,7 @@ rcfile="$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
 work="$root/build/schematics"
 width=1600
 
+# tools and kit
 for tool in xschem rsvg-convert pngquant python3; do
   if ! command -v "$tool" >/dev/null; then
     echo "draw_schematics: $tool is not on PATH" >&2
@@ -20,6 +21,7 @@ for tool in xschem rsvg-convert pngquant python3; do
 done
 [ -f "$rcfile" ] || { echo "draw_schematics: $rcfile is missing" >&2; exit 1; }
 
+# cells to draw
 if (($#)); then
   cells=("$@")
 else
@@ -47,6 +49,7 @@ xschem print svg $svg_file 4000 [expr {int($scale * ($y2 - $y1))}] $x1 $y1 $x2 $
 xschem exit closewindow
 TCL
 
+# one picture per cell
 for cell in "${cells[@]}"; do
   sch="$root/xschem/$cell.sch"
   [ -f "$sch" ] || { echo "draw_schematics: $sch is missing" >&2; exit 1; }
@@ -58,8 +61,7 @@ for cell in "${cells[@]}"; do
   python3 "$root/scripts/crop_svg.py" "$work/$cell.svg" "$work/$cell.cropped.svg"
   rsvg-convert -w "$width" -b white -o "$work/$cell.png" "$work/$cell.cropped.svg"
 
-  # A schematic needs few colours; a 32-colour palette without dithering
-  # keeps the largest sheets near a quarter of their full-colour size.
+  # 32-colour palette, no dithering
   pngquant --force --speed 1 --nofs --strip --output "$root/doc/schematics/$cell.png" 32 "$work/$cell.png"
   echo "doc/schematics/$cell.png"
 done

@@ -2,16 +2,17 @@
 # Installs the Debian packages the build uses and checks the EDA tools of the machine.
 set -euo pipefail
 
+# Debian packages
 packages=()
 command -v make >/dev/null || packages+=(make)
 command -v python3 >/dev/null || packages+=(python3)
 command -v sed >/dev/null || packages+=(sed)
 command -v rsvg-convert >/dev/null || packages+=(librsvg2-bin)
-# The schematic pictures are cut to a small palette, so that none passes 200 kB.
+# palette for schematic pictures
 command -v pngquant >/dev/null || packages+=(pngquant)
 # The datasheet's plots use Debian's matplotlib, under the system's python3.
 /usr/bin/python3 -c "import matplotlib" 2>/dev/null || packages+=(python3-matplotlib)
-# OpenROAD-flow-scripts times each step with GNU time.
+# GNU time for ORFS
 [ -x /usr/bin/time ] || packages+=(time)
 if ((${#packages[@]})); then
   export DEBIAN_FRONTEND=noninteractive
@@ -19,7 +20,7 @@ if ((${#packages[@]})); then
   apt-get install -y -q "${packages[@]}"
 fi
 
-# The rule check reads GDS with KLayout's Python module.
+# KLayout Python module
 if ! python3 -c "import klayout.db" 2>/dev/null; then
   python3 -m pip install --quiet klayout
 fi
@@ -32,6 +33,7 @@ for tool in ngspice xschem iverilog vvp klayout openroad yosys signoff; do
     missing=1
   fi
 done
+# kit and flow
 for name in PDK_ROOT FLOW_HOME; do
   if [ -z "${!name:-}" ]; then
     echo "setup: $name is not set" >&2

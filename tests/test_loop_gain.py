@@ -144,6 +144,8 @@ def expected_loop():
     gain = 1e5
     def magnitude(f):
         return gain / math.hypot(1, f / 10) / math.hypot(1, f / 2e6)
+
+    # crossing by bisection
     low, high = 1e4, 1e7
     for _ in range(200):
         middle = math.sqrt(low * high)
@@ -167,6 +169,8 @@ class KnownLoop(unittest.TestCase):
     def setUp(self):
         self.temporary = tempfile.TemporaryDirectory()
         base = Path(self.temporary.name)
+
+        # stand-in project tree
         self.root, self.folder = base / "root", base / "run"
         for sub in ("spice", "benches"):
             (self.root / sub).mkdir(parents=True)
@@ -176,8 +180,7 @@ class KnownLoop(unittest.TestCase):
         (self.root / "spice/dactrimopamp_analog.spice").write_text(STAND_IN)
         for name in ("run_mode.inc", "loop_gain.cir"):
             (self.root / f"benches/{name}").write_text((ROOT / f"benches/{name}").read_text())
-        # run_mode.inc drives the control lines through the kit's buffer, which
-        # signoff's header loads with the thin-oxide models.
+        # kit header for the buffers
         self.assertIn("PDK_ROOT", os.environ, "PDK_ROOT is not set")
         kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
         (self.folder / "header.spice").write_text(

@@ -54,7 +54,7 @@ class Search(unittest.TestCase):
     def test_threshold_is_level_over_gain(self):
         part = ideal_part(0.0, level=25.0, gain=50000.0)
         self.assertAlmostEqual(part.threshold_mv(), 0.0005)
-        # an offset just above the shifted threshold keeps bit 6
+        # either side of the threshold
         self.assertTrue(ideal_part(-0.1244, level=25.0).decide(64))
         self.assertFalse(ideal_part(-0.1246, level=25.0).decide(64))
 
@@ -69,7 +69,7 @@ class Search(unittest.TestCase):
         self.assertEqual(codes, {64, 65})
 
     def test_largest_step_in_either_order(self):
-        # the wide step at the first carry, then at the major carry
+        # wide first and major carries
         ideal = [0.25 * (1 << k) for k in range(7)]
         for wide in (0, 6):
             weights = list(ideal)
@@ -148,8 +148,7 @@ def sweep_file(folder, gain, level, mid=1.65, logic=1.2, balance=2e-3, rows=None
 
 class Comparator(unittest.TestCase):
     def test_known_gain_and_level_of_either_sign(self):
-        # gain 56000; cmp ramps over 40 mV of out, so the 20 mV points
-        # interpolate its crossing exactly
+        # cmp ramps over 40 mV
         for name, level_mv in (("comparator_plus_11mv.txt", 11.0), ("comparator_minus_7mv.txt", -7.0)):
             with self.subTest(name):
                 columns = measure.read_columns(CASES / name)
@@ -196,7 +195,7 @@ def noise_file(folder, density, start=1.0, stop=1e8, per_decade=50):
 
 class Noise(unittest.TestCase):
     def test_white_noise_over_a_mean_of_13_us(self):
-        # the integral of sinc^2(pi f T) over all f is 1/(2T)
+        # sinc^2 integrates to 1/(2T)
         with tempfile.TemporaryDirectory() as folder:
             columns = measure.read_columns(noise_file(folder, lambda f: 40e-9))
             sigma = measure.decision_noise(columns, 13e-6, 1.0)
@@ -258,7 +257,7 @@ class ResidualRuns(unittest.TestCase):
             self.assertEqual(figures["over_limit"], 1)
 
     def test_p999_below_the_largest(self):
-        # of 10000 magnitudes, index 9990 is the first of nine at 0.2 mV
+        # index 9990 of 10000
         magnitudes = [0.1] * 9990 + [0.2] * 9 + [0.4]
         values = [value if index % 2 else -value for index, value in enumerate(magnitudes)]
         figures = residual_mc.summary(values)
@@ -276,8 +275,7 @@ class ResidualRuns(unittest.TestCase):
         self.assertNotEqual(drawn, residual_mc.draw(samples, 400, 2))
 
     def test_draws_take_each_sample_in_turn(self):
-        # steps of 0.25 mV and of 1 mV: only the coarse part leaves more
-        # than half a fine step
+        # fine and coarse steps
         fine = ideal_part(1.0)
         coarse = ideal_part(3.0, step=1.0, half=0.5)
         drawn = residual_mc.draw([(fine, 0.0), (coarse, 0.0)], 400, 1)

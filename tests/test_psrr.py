@@ -26,6 +26,8 @@ class StandIn(unittest.TestCase):
     def run_deck(self, case):
         with tempfile.TemporaryDirectory() as folder:
             base = Path(folder)
+
+            # stand-in project tree
             for sub in ("spice", "benches"):
                 (base / sub).mkdir()
             for name in ("opamp", "opamp_ctl"):
@@ -33,7 +35,7 @@ class StandIn(unittest.TestCase):
             (base / "spice/dactrimopamp_analog.spice").write_text((CASES / case).read_text())
             (base / "benches/run_mode.inc").write_text((ROOT / "benches/run_mode.inc").read_text())
 
-            # kit models for the control lines' buffers
+            # kit header for the buffers
             models = kit() / "libs.tech/ngspice"
             header = [f"* psrr on {case}",
                       f".lib {models}/models/cornerMOSlv.lib mos_tt",

@@ -90,7 +90,7 @@ class RuleCheckTest(unittest.TestCase):
         self.assertEqual(fig[(rule, "violations")], count, out)
         return fig, out
 
-    # LU.b
+    # LU.b tie distance
     def test_lub_strip_25_fails(self):
         self.check(strip(0, 0, 25.0), "LU_b", 1, 25.0, 1)
 
@@ -165,7 +165,7 @@ class RuleCheckTest(unittest.TestCase):
                           (M2, (0.7 + left + right, 0, 0.9 + left + right, 3))]
                 self.check(shapes, "M2_e", 1, 0.22, 2)
 
-    # inputs on which the check cannot run
+    # unreadable inputs
     def test_missing_file(self):
         code, fig, out = self.run_check(os.path.join(self.tmp.name, "absent.gds"))
         self.assertEqual(code, 2, out)
@@ -200,7 +200,7 @@ class RuleCheckTest(unittest.TestCase):
         self.assertEqual(code, 2, out)
         self.assertEqual(fig[("M2_e", "violations")], 0, out)
 
-    # the values and layers agree with the kit on this machine
+    # kit values and layers
     def test_kit_values(self):
         self.assertIn("PDK_ROOT", os.environ, "PDK_ROOT is not set")
         tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech")

@@ -44,7 +44,7 @@ def read_summary(lines, figure):
     checks = summary_value(lines, "checks")
     if value is None or checks is None:
         raise BenchError(f"no single '{figure} = N' and 'checks = N'")
-    # a bench that checked nothing has a zero figure that proves nothing
+    # zero checks prove nothing
     if checks == 0:
         raise BenchError("ran no checks")
     return value, checks
@@ -71,7 +71,7 @@ def run_bench(top, program, figure, folder):
     log.write_text(result.stdout + result.stderr)
     lines = result.stdout.splitlines()
 
-    # failing checks, a few of them, the rest are in the log
+    # first failing checks
     failed = [line for line in lines if line.startswith(("FAIL ", "UNKNOWN "))]
     for line in failed[:SHOWN_FAILURES]:
         print(line)
@@ -92,6 +92,7 @@ def run_bench(top, program, figure, folder):
 
 
 def main():
+    # Icarus tools
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"error: {tool} not found", file=sys.stderr)
@@ -105,7 +106,7 @@ def main():
     if None in programs:
         return 1
 
-    # Figures are printed only once every bench is sound.
+    # figures once all are sound
     results = [run_bench(top, program, figure, folder)
                for (top, figure, _), program in zip(BENCHES, programs)]
     if None in results:
