@@ -135,7 +135,9 @@ run of commit c6f6f4c, tt, three mismatch samples).
 The project needs the machine's `signoff` command, which is its sign-off: only a
 run whose last line reads SIGNOFF PASS is signed off. It also uses ngspice 45 with
 its d_cosim and Icarus bridge, Icarus Verilog, xschem and the IHP SG13G2 kit under
-PDK_ROOT. Both commands below do all the set-up on a fresh machine of this kind
+PDK_ROOT. PDK_ROOT and FLOW_HOME (the flow folder of OpenROAD-flow-scripts) must
+be set in the environment, and the build stops with an error when either is
+missing. Both commands below do all the set-up on a fresh machine of this kind
 (`scripts/setup.sh` installs what Debian provides and checks the rest):
 
 ```
