@@ -105,6 +105,12 @@ def stability_figures(points):
     """Least phase margin and where it was found."""
     if not points:
         raise SimulationError("no loop-gain point")
+    # wrapped or unstable phase
+    for point in points:
+        margin = 180 + point["phase_deg"]
+        if not 0 <= margin <= 180:
+            raise SimulationError(f"code {point['code']}, cm {point['cm']:.3f} V: "
+                                  f"phase margin {margin:.6g} deg outside 0 to 180")
     worst = min(points, key=lambda point: 180 + point["phase_deg"])
     return {"pm_deg": 180 + worst["phase_deg"],
             "crossover_mhz": worst["ugf_hz"] / 1e6}, worst
@@ -214,11 +220,12 @@ def main(argv):
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, dvdd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_DVDD"])
+        pdk_root = os.environ["PDK_ROOT"]
     except (KeyError, ValueError) as error:
         print(f"loop_gain: missing or bad signoff environment: {error}", file=sys.stderr)
         return 2
     root = Path.cwd()
-    write_spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    write_spiceinit(folder, pdk_root)
     start = preamble(root, header, netlist)
     failed = 0
     points = []

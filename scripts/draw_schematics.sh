@@ -3,12 +3,17 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-export PDK_ROOT="${PDK_ROOT:-/opt/pdk}" PDK=ihp-sg13g2
+if [ -z "${PDK_ROOT:-}" ]; then
+  echo "draw_schematics: PDK_ROOT is not set" >&2
+  exit 1
+fi
+export PDK_ROOT PDK=ihp-sg13g2
 rcfile="$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
 work="$root/build/schematics"
 width=1600
 
-for tool in xschem rsvg-convert python3; do
+# tools and kit
+for tool in xschem rsvg-convert pngquant python3; do
   if ! command -v "$tool" >/dev/null; then
     echo "draw_schematics: $tool is not on PATH" >&2
     exit 1
@@ -16,6 +21,7 @@ for tool in xschem rsvg-convert python3; do
 done
 [ -f "$rcfile" ] || { echo "draw_schematics: $rcfile is missing" >&2; exit 1; }
 
+# cells to draw
 if (($#)); then
   cells=("$@")
 else
@@ -43,6 +49,7 @@ xschem print svg $svg_file 4000 [expr {int($scale * ($y2 - $y1))}] $x1 $y1 $x2 $
 xschem exit closewindow
 TCL
 
+# one picture per cell
 for cell in "${cells[@]}"; do
   sch="$root/xschem/$cell.sch"
   [ -f "$sch" ] || { echo "draw_schematics: $sch is missing" >&2; exit 1; }
@@ -52,6 +59,9 @@ for cell in "${cells[@]}"; do
     --script "$work/print.tcl" "$sch")
   [ -s "$work/$cell.svg" ] || { echo "draw_schematics: xschem wrote no SVG of $cell" >&2; exit 1; }
   python3 "$root/scripts/crop_svg.py" "$work/$cell.svg" "$work/$cell.cropped.svg"
-  rsvg-convert -w "$width" -b white -o "$root/doc/schematics/$cell.png" "$work/$cell.cropped.svg"
+  rsvg-convert -w "$width" -b white -o "$work/$cell.png" "$work/$cell.cropped.svg"
+
+  # 32-colour palette, no dithering
+  pngquant --force --speed 1 --nofs --strip --output "$root/doc/schematics/$cell.png" 32 "$work/$cell.png"
   echo "doc/schematics/$cell.png"
 done

@@ -9,6 +9,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_gain  # noqa: E402
@@ -109,6 +110,13 @@ class Figures(unittest.TestCase):
         with self.assertRaises(loop_gain.SimulationError):
             loop_gain.openloop_figures([point(64, 0.0, 80.0, 0.9e6, -110.0)], 1.65)
 
+    def test_margin_outside_0_to_180_fails(self):
+        for name in ("loop_wrapped_phase.log", "loop_negative_margin.log"):
+            points = loop_gain.parse_points((CASES / name).read_text())
+            self.assertGreater(len(points), 1)
+            with self.subTest(name), self.assertRaises(loop_gain.SimulationError):
+                loop_gain.stability_figures(points)
+
     def test_garbled_result_line_is_not_read(self):
         log = ("loop code=64 cm=1.65 gain_db=80 ugf_hz=9e5 phase_deg=-110\n"
                "loop code=64 cm=1.7 gain_db=80 ugf_hz=nan phase_deg=-110\n")
@@ -136,6 +144,8 @@ def expected_loop():
     gain = 1e5
     def magnitude(f):
         return gain / math.hypot(1, f / 10) / math.hypot(1, f / 2e6)
+
+    # crossing by bisection
     low, high = 1e4, 1e7
     for _ in range(200):
         middle = math.sqrt(low * high)
@@ -159,6 +169,8 @@ class KnownLoop(unittest.TestCase):
     def setUp(self):
         self.temporary = tempfile.TemporaryDirectory()
         base = Path(self.temporary.name)
+
+        # stand-in project tree
         self.root, self.folder = base / "root", base / "run"
         for sub in ("spice", "benches"):
             (self.root / sub).mkdir(parents=True)
@@ -168,9 +180,9 @@ class KnownLoop(unittest.TestCase):
         (self.root / "spice/dactrimopamp_analog.spice").write_text(STAND_IN)
         for name in ("run_mode.inc", "loop_gain.cir"):
             (self.root / f"benches/{name}").write_text((ROOT / f"benches/{name}").read_text())
-        # run_mode.inc drives the control lines through the kit's buffer, which
-        # signoff's header loads with the thin-oxide models.
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        # kit header for the buffers
+        self.assertIn("PDK_ROOT", os.environ, "PDK_ROOT is not set")
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
         (self.folder / "header.spice").write_text(
             f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
             f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
@@ -204,6 +216,18 @@ class KnownLoop(unittest.TestCase):
         done = self.run_command("openloop", self.folder, self.root)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("ugf_ratio", done.stdout)
+
+    def test_missing_kit_fails(self):
+        environment = dict(os.environ, SIGNOFF_DIR=str(self.folder),
+                           SIGNOFF_HEADER=str(self.folder / "header.spice"),
+                           SIGNOFF_NETLIST=str(self.folder / "cells.spice"),
+                           SIGNOFF_VDD="3.3", SIGNOFF_DVDD="1.2")
+        del environment["PDK_ROOT"]
+        done = subprocess.run([sys.executable, str(ROOT / "benches/loop_gain.py"), "stability"],
+                              cwd=self.root, env=environment, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 2)
+        self.assertIn("PDK_ROOT", done.stderr)
+        self.assertFalse((self.folder / ".spiceinit").exists())
 
     def test_missing_environment_fails(self):
         done = subprocess.run([sys.executable, str(ROOT / "benches/loop_gain.py"), "openloop"],
