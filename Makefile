@@ -13,7 +13,7 @@ VVP := build/rtl/trim_search_cosim.vvp
 RTL := rtl/trim_search_cosim.sv rtl/trim_search.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup netlists schematics rtl logic layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc residual-mc plots margins crossings cell-benches flow clean
+.PHONY: all setup netlists schematics rtl logic layout extracted rule-check calibration test unit-tests pending review late-ibias nodesets offset-mc residual-mc plots margins crossings cell-benches flow wire-cap clean
 
 all: setup netlists rtl layout extracted
 
@@ -142,6 +142,10 @@ extracted: layout netlists
 
 rule-check: layout
 	python3 layout/rule_check.py $(LAYOUTS:%=build/layout/%.gds)
+
+# capacitance per um of minimum Metal2 and Metal3 tracks, for the floor plan's wire loads
+wire-cap:
+	python3 layout/wire_cap.py
 
 # the specification's crossings, once outside CI (signoff/crossings/crossings.toml)
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,ss_bcs,ff_wcs

@@ -14,5 +14,17 @@ xamp avdd dvdd vss in_p in_n out ibias cal_l rst_l
 * its threshold in run.
 xdown_cmp avdd dvdd vss cal cal_n out cmp level_down
 xdown_ok avdd dvdd vss avdd vss bias_ok bias_ok_l level_down
+
+* wire loads, from the floor plan
+* input switches
+cw_in_p in_p vss 9f
+cw_in_n in_n vss 9f
+cw_mid mid vss 6f
+cw_cal cal vss 138f
+cw_cal_n cal_n vss 138f
+
+* to the level shifters down
+cw_out out vss 57f
+cw_bias_ok bias_ok vss 3f
 .ends dactrimopamp_analog
 

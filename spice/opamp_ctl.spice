@@ -12,4 +12,29 @@ xup_c3 avdd dvdd vss code_l3 c3 c3_n level_up
 xup_c2 avdd dvdd vss code_l2 c2 c2_n level_up
 xup_c1 avdd dvdd vss code_l1 c1 c1_n level_up
 xup_c0 avdd dvdd vss code_l0 c0 c0_n level_up
+
+* wire loads, from the floor plan
+* Control lines run at minimum pitch, 0.46 fF/um with their neighbours
+* (Floor plan, Wire loads).
+* cal and rst to the output stage and the DAC
+cw_cal cal vss 258f
+cw_cal_n cal_n vss 258f
+cw_rst rst vss 225f
+cw_rst_n rst_n vss 225f
+
+* code lines to the DAC
+cw_c6 c6 vss 37f
+cw_c5 c5 vss 37f
+cw_c4 c4 vss 37f
+cw_c3 c3 vss 37f
+cw_c2 c2 vss 37f
+cw_c1 c1 vss 37f
+cw_c0 c0 vss 37f
+cw_c6_n c6_n vss 37f
+cw_c5_n c5_n vss 37f
+cw_c4_n c4_n vss 37f
+cw_c3_n c3_n vss 37f
+cw_c2_n c2_n vss 37f
+cw_c1_n c1_n vss 37f
+cw_c0_n c0_n vss 37f
 .ends opamp_ctl

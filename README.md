@@ -168,6 +168,7 @@ Other targets, none of them run by CI:
 | `make layout` | the GDS of input_stage and summing_stage into build/layout, and their pictures in doc/layout |
 | `make extracted` | signoff's extraction of both, with the fingers merged, into build/merged (the benches simulate these) |
 | `make rule-check` | the project's own check of kit rules LU.b and the wide-line spaces on both layouts (CI runs it inside `make test`) |
+| `make wire-cap` | Magic's capacitance per um of minimum Metal2 and Metal3 tracks, alone and in buses, behind the wire loads of the floor plan |
 | `make unit-tests` | the Python tests in tests/ (CI runs them inside `make test`) |
 | `make offset-mc` | 200 mismatch samples of untrimmed offset and trim span at tt, slow and fast, and their summary |
 | `make margins` | Vds - Vdsat of every device in the signal path at fast and slow |
@@ -196,4 +197,4 @@ Their results are recorded in doc/design_review.rst.
 | scripts/ | set-up, the offset summary, the writer of the benches' initial guesses, the schematic pictures and the datasheet's plots |
 | layout/ | KLayout scripts of the drawn blocks, and the project's rule check |
 | tests/ | unit tests of the Python tools, with their cases, and tests/faults/ (the planted faults) |
-| doc/ | the datasheet and its plots in doc/plots/, the design review table, the schematics in doc/schematics/, the drawn blocks in doc/layout/, and design failures with their fixes in doc/notes/ |
+| doc/ | the datasheet and its plots in doc/plots/, the floor plan and its wire loads, the design review table, the schematics in doc/schematics/, the drawn blocks in doc/layout/, and design failures with their fixes in doc/notes/ |
