@@ -16,16 +16,15 @@ channel charge} 700 -475 0 0 0.2 0.2 {}
 T {reset of gn} 200 200 0 0 0.3 0.3 {}
 T {dummies as for gp} 700 -80 0 0 0.2 0.2 {}
 T {same as the reset of gp} 700 60 0 0 0.2 0.2 {}
-T {Miller capacitors and
-their switches} 880 -740 0 0 0.3 0.3 {}
-T {9.6 pF each, so the phase margin
-keeps 50 deg at ff, -40 C;
-ugf = gm1 / (2 pi 19 pF),
-0.8 MHz at tt} 1060 -508 0 0 0.2 0.2 {}
-T {Ron near 3 kOhm, a little over
-1/gm of the output devices, puts
-the zero in the left half plane
-and gains about 2 deg of margin} 600 -360 0 0 0.2 0.2 {}
+T {Miller branches} 880 -740 0 0 0.3 0.3 {}
+T {9.6 pF each; ugf = gm1 / (2 pi 19 pF)} 1060 -510 0 0 0.2 0.2 {}
+T {6.0 kOhm (5.3 at bcs, -40 C) with Ron
+puts a zero near the output pole, for a
+least margin of 68 deg at ff, -40 C. On
+the switch side, so gp keeps its load} 1060 -455 0 0 0.2 0.2 {}
+T {as RZ1} 1060 -130 0 0 0.2 0.2 {}
+T {Ron 0.7 to 3 kOhm, in series
+with RZ1} 600 -360 0 0 0.2 0.2 {}
 T {same as SM1P and SM1N} 600 -200 0 0 0.2 0.2 {}
 T {output devices} 1420 -740 0 0 0.3 0.3 {}
 T {L 1u gives 0.71 V of Vsg at fast
@@ -74,6 +73,8 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -190 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1180 -380 0 0 {name=l25 sig_type=std_logic lab=mc1}
 C {lab_wire.sym} 1180 -140 0 0 {name=l26 sig_type=std_logic lab=mc2}
+C {lab_wire.sym} 1020 -440 0 1 {name=l27 sig_type=std_logic lab=mz1}
+C {lab_wire.sym} 1020 -80 0 1 {name=l28 sig_type=std_logic lab=mz2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 -520 0 0 {name=MPO
 l=1u
 w=80u
@@ -94,12 +95,30 @@ C {devices/capa.sym} 1720 -200 0 0 {name=Cw1
 m=1
 value=50f
 lvs_ignore=open}
-C {sg13g2_pr/cap_cmim.sym} 1020 -440 0 1 {name=CM1
+C {sg13g2_pr/cap_cmim.sym} 1020 -480 0 1 {name=CM1
 model=cap_cmim
 w=80u
 l=80u
 m=1
 spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 1020 -410 0 1 {name=RZ1
+w=1e-6
+l=23e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 1020 -110 2 0 {name=RZ2
+w=1e-6
+l=23e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -330 0 0 {name=SM1P
 l=0.4u
@@ -117,7 +136,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 1020 -80 2 0 {name=CM2
+C {sg13g2_pr/cap_cmim.sym} 1020 -40 2 0 {name=CM2
 model=cap_cmim
 w=80u
 l=80u
@@ -279,8 +298,8 @@ N 260 -130 410 -130 {lab=gn}
 N 410 -130 560 -130 {lab=gn}
 N 560 -130 560 -100 {lab=gn}
 N 410 -130 410 0 {lab=gn}
-N 1020 -470 1020 -520 {lab=gp}
-N 1020 -410 1020 -380 {lab=mc1}
+N 1020 -510 1020 -520 {lab=gp}
+N 1020 -450 1020 -440 {lab=mz1}
 N 940 -360 940 -380 {lab=mc1}
 N 940 -380 1020 -380 {lab=mc1}
 N 1020 -380 1180 -380 {lab=mc1}
@@ -295,5 +314,5 @@ N 940 -140 1020 -140 {lab=mc2}
 N 1020 -140 1180 -140 {lab=mc2}
 N 1180 -140 1240 -140 {lab=mc2}
 N 1240 -140 1240 -160 {lab=mc2}
-N 1020 -110 1020 -140 {lab=mc2}
-N 1020 -50 1020 0 {lab=gn}
+N 1020 -70 1020 -80 {lab=mz2}
+N 1020 -10 1020 0 {lab=gn}
