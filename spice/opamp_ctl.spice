@@ -16,7 +16,7 @@ xup_c0 avdd dvdd vss code_l0 c0 c0_n level_up
 * wire loads, from the floor plan
 * Control lines run at minimum pitch, 0.46 fF/um with their neighbours
 * (Floor plan, Wire loads).
-* cal and rst to the output stage and the DAC
+* cal and rst lines
 cw_cal cal vss 258f
 cw_cal_n cal_n vss 258f
 cw_rst rst vss 225f
