@@ -11,7 +11,6 @@ import klayout.db as db
 
 ROOT = Path.cwd()
 FOLDER = ROOT / "build" / "wire_cap"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 LENGTH = 100.0
 WIDTH = 0.2
@@ -47,11 +46,11 @@ def write_gds(path):
     layout.write(str(path))
 
 
-def extract(folder):
+def extract(folder, magicrc):
     script = folder / "extract.tcl"
     script.write_text("gds read wire_cap.gds\nload wire_cap\nselect top cell\nextract all\n"
                       "ext2spice cthresh 0\next2spice -o wire_cap.spice\nquit -noprompt\n")
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name],
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name],
                           cwd=folder, capture_output=True, text=True)
     (folder / "magic.log").write_text(done.stdout + done.stderr)
     netlist = folder / "wire_cap.spice"
@@ -78,10 +77,14 @@ def per_um(netlist):
 
 
 def main():
+    if not os.environ.get("PDK_ROOT"):
+        print("wire_cap: PDK_ROOT is not set", file=sys.stderr)
+        return 2
+    magicrc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     FOLDER.mkdir(parents=True, exist_ok=True)
     try:
         write_gds(FOLDER / "wire_cap.gds")
-        figures = per_um(extract(FOLDER))
+        figures = per_um(extract(FOLDER, magicrc))
     except RuntimeError as error:
         print(f"wire_cap: {error}", file=sys.stderr)
         return 1
