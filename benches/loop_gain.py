@@ -196,6 +196,42 @@ def loop_point(folder, start, solutions, code, common_mode, vdd, dvdd):
     return found[0]
 
 
+def reference_margin(folder, root, header, netlist, solutions, vdd, dvdd):
+    """Phase margin of the DAC reference's loop, broken at the follower's gate.
+
+    A copy of the netlist gives XMF its own gate node; a 1 TH inductor closes the
+    loop at DC and a 1 F capacitor injects the test signal there, so the return
+    at vr sees only the open gate, a few fF against the 3 pF at vr."""
+    text = Path(netlist).read_text()
+    cell = re.search(r"^\.subckt dac_reference .*?^\.ends", text, re.S | re.M | re.I)
+    gate = re.compile(r"^(XMF \S+ )vr( vu )", re.M)
+    if not cell or len(gate.findall(cell.group(0))) != 1:
+        raise SimulationError("no follower XMF with its gate on vr in dac_reference")
+    body = gate.sub(r"\1vr_gate\2", cell.group(0))
+    body = body.replace("\n.ends", "\nlbreak vr vr_gate 1e12\ncbreak vr_gate vr_test 1\n"
+                        "vtest vr_test vss dc 0 ac 1\n.ends", 1)
+    opened = folder / "reference_open.spice"
+    opened.write_text(text[:cell.start()] + body + text[cell.end():])
+    names, types, rows = solutions[64, "low"]
+    deck = ["* loop gain of the DAC reference"] + preamble(root, header, opened)
+    deck += nodeset_lines(names, types, row_at(names, rows, vdd / 2))
+    deck += [".control", f"alter vcm dc = {vdd / 2:.6g}", "alter vbreak acmag = 0"]
+    deck += code_alters(64, dvdd)
+    deck += ["let fu = -1", "let phase = 1000", AC_SWEEP,
+             "let loop = -v(xdut.xamp.xamp.vr)/v(xdut.xamp.xamp.xref.vr_gate)",
+             "let loop_db = db(loop)", "let loop_phase = 180/pi*cph(loop)",
+             "meas ac fu when loop_db=0 fall=1",
+             "meas ac phase find loop_phase when loop_db=0 fall=1",
+             "if fu > 0", " if phase < 999",
+             "  echo \"reference loop ugf_hz=$&fu phase_deg=$&phase\"", " end", "end",
+             ".endc", ".end"]
+    log = run(deck, folder, "reference")
+    found = re.findall(r"^reference loop ugf_hz=(\S+) phase_deg=(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise SimulationError("the reference loop gave no crossover")
+    return float(found[0][0]), 180 + float(found[0][1])
+
+
 def grid(kind, vdd):
     """Common-mode points: twelfths of the supply, or 0.1 V steps and 50 mV from each rail."""
     if kind == "openloop":
@@ -249,6 +285,13 @@ def main(argv):
         print(f"least margin at code {worst['code']}, cm {worst['cm']:.3f} V")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
+        try:
+            ugf, margin = reference_margin(folder, root, header, netlist, solutions, vdd, dvdd)
+        except SimulationError as error:
+            print(f"loop_gain: {error}")
+            return 1
+        print(f"reference loop: ugf {ugf / 1e3:.4g} kHz")
+        print(f"reference_pm_deg = {margin:.6g}")
     return 0
 
 

@@ -64,8 +64,6 @@ dominant pole sits at vr} 1160 3990 0 0 0.2 0.2 {}
 T {3 pF at vr and 156 kOhm for a
 zero: 65 deg of phase margin at
 typical, 58 at fast} 1500 3700 0 0 0.2 0.2 {}
-T {initial guesses for the operating point: without
-them ngspice needs gmin stepping, about a minute} 160 4240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 140 140 0 1 {name=l1 sig_type=std_logic lab=ir1}
 C {lab_pin.sym} 140 240 0 1 {name=l2 sig_type=std_logic lab=ir2}
 C {lab_pin.sym} 140 340 0 1 {name=l3 sig_type=std_logic lab=ir3}
@@ -1029,13 +1027,6 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {code.sym} 0 4220 0 0 {name=nodesets only_toplevel=false value=".nodeset v(vu)=\{vdd-1.0\} v(vr)=\{vdd-1.7\} v(mid)=\{vdd/2\} v(lo)=\{vdd/2-0.04\} v(csn)=\{vdd/2-0.95\} v(csp)=\{vdd/2+1.0\}
-.nodeset v(dna)=\{vdd-1.4\} v(op)=\{1.0\} v(dpb)=\{1.15\} v(ir1)=\{vdd\} v(ir2)=\{vdd\} v(ir3)=\{vdd\}
-.nodeset v(pla1)=\{vdd\} v(pla2)=\{vdd\} v(pla3)=\{vdd\} v(pla4)=\{vdd\} v(plb1)=\{vdd\} v(plb2)=\{vdd\}
-.nodeset v(plb3)=\{vdd\} v(plb4)=\{vdd\} v(pt1)=\{vdd\} v(pt2)=\{vdd\} v(pt3)=\{vdd\} v(pa1)=\{vdd/2+0.9\}
-.nodeset v(pa2)=\{vdd/2+0.9\} v(pa3)=\{vdd/2+0.9\} v(pa4)=\{vdd/2+0.9\} v(pa5)=\{vdd/2+0.9\} v(pa6)=\{vdd/2+0.9\} v(pa7)=\{vdd/2+0.9\}
-.nodeset v(pa8)=\{vdd/2+0.9\} v(pa9)=\{vdd/2+0.9\} v(pb1)=\{vdd/2+0.9\} v(pb2)=\{vdd/2+0.9\} v(pb3)=\{vdd/2+0.9\} v(pb4)=\{vdd/2+0.9\}
-.nodeset v(pb5)=\{vdd/2+0.9\} v(pb6)=\{vdd/2+0.9\} v(pb7)=\{vdd/2+0.9\} v(pb8)=\{vdd/2+0.9\} v(pb9)=\{vdd/2+0.9\}"}
 N 140 420 140 460 {}
 N 140 970 140 990 {}
 N 140 1050 140 1070 {}

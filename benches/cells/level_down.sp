@@ -88,6 +88,17 @@ let delay_rise_ns = delay_rise * 1e9
 let delay_fall_ns = delay_fall * 1e9
 echo "delay_rise_50mv_ns = $&delay_rise_ns"
 echo "delay_fall_50mv_ns = $&delay_fall_ns"
+
+* output with avdd absent and dvdd up: en, en_n and a are avdd lines, so 0 V
+alter @vavdd[dc] = 0
+alter @ven[dc] = 0
+alter @venn[dc] = 0
+alter @va[dc] = 0
+op
+let y_off = v(y)
+let idvdd_off_na = -i(vdvdd) * 1e9
+echo "y_avdd_off_v = $&y_off"
+echo "idvdd_avdd_off_na = $&idvdd_off_na"
 .endc
 
 .end
