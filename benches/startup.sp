@@ -47,15 +47,16 @@ cload out mid 100p
 .option method=gear reltol=1e-4
 * KLU, as in the calibration bench (note: matrix fill-in at cold)
 .option klu
-* Without a 1 TOhm shunt on every node the transient stopped on a time step
-* too small at 9.6 us, as the level_up latches flip with dvdd near 0.58 V. The
-* shunt draws at most 3.6 pA, against the unit's 12 nA.
-.option rshunt=1e12
+* The transient stopped on a time step too small near 9.6 us, where the
+* level_up latches flip with dvdd near 0.58 V, unless both options below were
+* set (note: start-up bench from 0 V). The shunt draws at most 3.6 pA, against
+* the unit's 12 nA.
+.option rshunt=1e12 chgtol=1e-16
 .control
 set num_threads=1
 save v(avdd) v(dvdd) v(en) v(ready) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 save @n.xdut.xanalog.xamp.xamp.xdac.xpu0_0.nsg13_hv_pmos[ids]
-tran 20n 480u
+tran 100n 480u
 
 * Times come from the waveforms. Every figure starts at a sentinel, since a
 * failed measure keeps its old value.
