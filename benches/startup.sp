@@ -6,24 +6,26 @@
 .include $ROOT/spice/dactrimopamp.spice
 
 * timing of the microcontroller
-* Start-up: both supplies ramp from 0 V over tramp, the clock starts once
-* dvdd is good, and en and ibias rise 10 us after that. Late avdd: once the
-* second decision has begun, en falls and avdd goes away with ibias while dvdd
-* stays; en rises again and avdd returns tlate after it, ibias once avdd is
-* good. That search runs to ready, and the final unit current is taken there.
+* Start-up: dvdd ramps from 0 V over tramp and avdd over the next tramp, the
+* clock starts once dvdd is good, and en and ibias rise 10 us after avdd is
+* good. Late avdd: once the second decision has begun, en falls and avdd goes
+* away with ibias while dvdd stays; en rises again and avdd returns tlate
+* after it, ibias once avdd is good. That search runs to ready, and the final
+* unit current is taken there.
 .param tramp=20u
+.param tavdd={tramp}
 .param tclk=25u
-.param ten=30u
+.param ten=50u
 .param tbias_rise=1u
-.param ten_off=75u
-.param tdown=80u
-.param ten_late=110u
+.param ten_off=95u
+.param tdown=100u
+.param ten_late=130u
 .param tlate=200u
 .param tavdd_late={ten_late+tlate}
 .param tbias_late={tavdd_late+tramp}
 
 * supplies
-vavdd avdd 0 pwl(0 0 1n 0 {tramp} {vdd} {tdown} {vdd} {tdown+tramp} 0 {tavdd_late} 0 {tavdd_late+tramp} {vdd})
+vavdd avdd 0 pwl(0 0 {tavdd} 0 {tavdd+tramp} {vdd} {tdown} {vdd} {tdown+tramp} 0 {tavdd_late} 0 {tavdd_late+tramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 * 1 uA reference from the microcontroller's bias block, 100 MOhm output resistance
 iref avdd ibias pwl(0 0 {ten} 0 {ten+tbias_rise} 1u {ten_off} 1u {ten_off+tbias_rise} 0
@@ -47,16 +49,14 @@ cload out mid 100p
 .option method=gear reltol=1e-4
 * KLU, as in the calibration bench (note: matrix fill-in at cold)
 .option klu
-* The transient stopped on a time step too small near 9.6 us, where the
-* level_up latches flip with dvdd near 0.58 V, unless both options below were
-* set (note: start-up bench from 0 V). The shunt draws at most 3.6 pA, against
-* the unit's 12 nA.
-.option rshunt=1e12 chgtol=1e-16
+* A 1 TOhm shunt on every node, as in the trim bench, helps the solver through
+* the supply ramps; it draws at most 3.6 pA, against the unit's 12 nA.
+.option rshunt=1e12
 .control
 set num_threads=1
 save v(avdd) v(dvdd) v(en) v(ready) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 save @n.xdut.xanalog.xamp.xamp.xdac.xpu0_0.nsg13_hv_pmos[ids]
-tran 100n 480u
+tran 100n 500u
 
 * Times come from the waveforms. Every figure starts at a sentinel, since a
 * failed measure keeps its old value.
@@ -112,7 +112,7 @@ let code = 0
 let weight = 64
 foreach pin trim6 trim5 trim4 trim3 trim2 trim1 trim0
   let level_$pin = -1
-  meas tran level_$pin find v($pin) at=479u
+  meas tran level_$pin find v($pin) at=499u
   if level_$pin < 0
     let unread = unread + 1
   end
