@@ -128,20 +128,41 @@ c2 z 0 {1/(2*3.14159265358979*2e6*1e3)}
 e3 out 0 z 0 1
 rcmp cmp vss 1meg
 rok bias_ok_l vss 1meg
+xamp avdd vss stand_ctl
+.ends
+.subckt stand_ctl avdd vss
+xamp avdd vss stand_amp
+.ends
+.subckt stand_amp avdd vss
+xref avdd vss ibias vbp vcp vu vr dac_reference
+.ends
+"""
+
+# A stand-in DAC reference: 60 dB at vr with a pole at 1 kHz, and the follower
+# XMF with a second pole at 2 MHz at vu.
+REFERENCE = """.subckt follower d g s b
+ebuf m 0 g 0 1
+rout m s 1k
+.ends
+.subckt dac_reference avdd vss ibias vbp vcp vu vr
+XMF vss vr vu vu follower
+cu vu vss {1/(2*3.14159265358979*2e6*1e3)}
+gref vr vss vu vss 1e-3
+rref vr vss 1e6
+cref vr vss {1/(2*3.14159265358979*1e3*1e6)}
 .ends
 """
 
 
-def expected_loop():
-    gain = 1e5
+def expected_loop(gain=1e5, first=10, second=2e6):
     def magnitude(f):
-        return gain / math.hypot(1, f / 10) / math.hypot(1, f / 2e6)
+        return gain / math.hypot(1, f / first) / math.hypot(1, f / second)
     low, high = 1e4, 1e7
     for _ in range(200):
         middle = math.sqrt(low * high)
         low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
     crossing = low
-    margin = 180 - math.degrees(math.atan(crossing / 10) + math.atan(crossing / 2e6))
+    margin = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
     return crossing, margin
 
 
@@ -175,7 +196,7 @@ class KnownLoop(unittest.TestCase):
             f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
             f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
             ".param vdd=3.3\n.param dvdd=1.2\n")
-        (self.folder / "cells.spice").write_text("* no cells\n")
+        (self.folder / "cells.spice").write_text(REFERENCE)
 
     def tearDown(self):
         self.temporary.cleanup()
@@ -198,6 +219,14 @@ class KnownLoop(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         _, margin = expected_loop()
         self.assertAlmostEqual(self.figures(done.stdout)["pm_deg"], margin, delta=0.5)
+        _, margin = expected_loop(1e3, 1e3, 2e6)
+        self.assertAlmostEqual(self.figures(done.stdout)["reference_pm_deg"], margin, delta=0.5)
+
+    def test_reference_without_follower_fails(self):
+        (self.folder / "cells.spice").write_text(REFERENCE.replace("XMF vss vr vu", "XMF vss vu vu"))
+        done = self.run_command("stability", self.folder, self.root)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("reference_pm_deg", done.stdout)
 
     def test_missing_netlist_fails(self):
         (self.folder / "cells.spice").unlink()
