@@ -49,9 +49,6 @@ cload out mid 100p
 .option method=gear reltol=1e-4
 * KLU, as in the calibration bench (note: matrix fill-in at cold)
 .option klu
-* A 1 TOhm shunt on every node, as in the trim bench, helps the solver through
-* the supply ramps; it draws at most 3.6 pA, against the unit's 12 nA.
-.option rshunt=1e12
 .control
 set num_threads=1
 save v(avdd) v(dvdd) v(en) v(ready) v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
@@ -86,16 +83,20 @@ let unit = abs(@n.xdut.xanalog.xamp.xamp.xdac.xpu0_0.nsg13_hv_pmos[ids])
 let i_final = -1
 let error_second = 1
 let t_ref = -1
-if t_ready > t_avdd
-  let t_from = t_ready + 5u
-  let t_to = t_ready + 15u
-  meas tran i_final avg unit from=$&t_from to=$&t_to
+if t_avdd > 0
+  if t_ready > t_avdd
+    let t_from = t_ready + 5u
+    let t_to = t_ready + 15u
+    meas tran i_final avg unit from=$&t_from to=$&t_to
+  end
 end
 if i_final > 0
   let unit_off = abs(unit - i_final)/i_final
   if t_second > t_en
-    meas tran error_second find unit_off at=$&t_second
-    meas tran t_ref when unit_off=0.01 cross=last from=$&t_en to=$&t_second
+    if t_second < t_off
+      meas tran error_second find unit_off at=$&t_second
+      meas tran t_ref when unit_off=0.01 cross=last from=$&t_en to=$&t_second
+    end
   end
 end
 
@@ -147,10 +148,12 @@ if ready_peak >= 0
   end
   echo "ready_before_avdd = $&early"
 end
-if t_avdd > t_late
-  if t_ready > t_avdd
-    let after = (t_ready - t_avdd)*1e6
-    echo "ready_after_avdd_us = $&after"
+if t_late > 0
+  if t_avdd > t_late
+    if t_ready > t_avdd
+      let after = (t_ready - t_avdd)*1e6
+      echo "ready_after_avdd_us = $&after"
+    end
   end
 end
 if code_late >= 0
