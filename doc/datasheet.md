@@ -80,7 +80,7 @@ bias_ok comes from a mirrored leg of ibias, so a reference that comes up late
 only delays the search. en may also be raised before avdd is on: without avdd
 the shifters read bias_ok and the comparator low, so the logic waits and ready
 stays low until avdd and ibias are up and a full search has run (ready 147 to
-148 us after avdd rises, startup bench at tt, slow and fast, commit d15bcd1).
+148 us after avdd rises, startup bench at tt, slow and fast, commit ef310b9).
 A half-unit DAC cell, on only during the search, puts
 every decision threshold half a step below the level that its code applies in
 run, so the search rounds to the nearest code and leaves at most half a step

@@ -17,13 +17,16 @@ defined, all flip together as the input inverters on dvdd start to work. The
 input bridges of the logic were not the cause: the failure stayed with them
 removed. A 1 TOhm shunt on every node and `chgtol=1e-16` together carried the
 transient through at tt, with steps of 20 or 100 ns and dvdd ramps of 10 to
-25 us, but it failed again at slow, so that was no fix.
+25 us, but it failed again at slow (startup bench on commit 6c9d08d), so that
+was no fix.
 
 The bench now raises dvdd first and avdd after it, the order of a
 microcontroller whose analog supply is switched on its own, which the late
 case also uses. The latches then have their inputs when avdd rises, and all
-three corners run through. The shunt stays (it draws at most 3.6 pA against
-the unit's 10 to 14 nA).
+three corners run through without the shunt or the tighter charge tolerance.
+The shunt is left out on purpose: it moved the final unit current by 0.1 %
+(12.276 against 12.261 nA at tt), and a start-up bench should not offer the
+reference a leakage path that the circuit does not have.
 
 ## The logic cannot be simulated twice in one run
 The late case was first a second transient after `alterparam` and `reset`.
@@ -44,22 +47,24 @@ requires the current there to be within 1 % of its final level, and gives the
 last time it entered that band. The final level is taken in run, 5 to 15 us
 after the late search has raised ready. A first form of the bench, which ran
 the start-up case to ready and took its final level there, gave the same
-current to five digits (12.276 nA at tt, on the tree of commit ccdabbc while
-M8 and M9 of level_down were still 0.4 um long).
+current to five digits as the late search (12.276 nA at tt in both, with the
+shunt described above, on the tree of commit ccdabbc while M8 and M9 of
+level_down were still 0.4 um long).
 
 ## Results
 `signoff sim signoff/dactrimopamp.toml startup --corner tt,slow,fast
---samples 0 -j 3` on commit d15bcd1:
+--samples 0 -j 3` on commit ef310b9. The CPU time is that of the ngspice
+process, sampled every 2 s.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | reference_ready_us (en to the unit current within 1 %) | 10.0 | 9.0 | 11.9 |
-| unit current, final | 12.28 nA | 14.47 nA | 9.87 nA |
-| error at the second decision | 0.002 % | 0.0001 % | 0.0003 % |
+| unit current, final | 12.26 nA | 14.46 nA | 9.86 nA |
+| error at the second decision | 0.0016 % | 0.0001 % | 0.0003 % |
 | ready_before_avdd | 0 | 0 | 0 |
 | ready_after_avdd_us | 147 | 148 | 148 |
 | late_code | 63 | 63 | 63 |
-| CPU time of the run | 170 s | 169 s | 161 s |
+| CPU time of the run | 153 s | 151 s | 147 s |
 
 The unit current is the channel current of the top device of the trim DAC's
 LSB stack (one unit, gate on vu), read as an operating-point parameter of the
