@@ -25,9 +25,14 @@ the cell was run at tt without mismatch, with and without it:
 | model | codes 63 and 63, no gmin stepping | the same | benches/nodesets.inc |
 | quiescent | 162.67 uA | the same | none, a transient from 0 V |
 | loop-gain sweep at code 64 | 46 s, gmin stepping at its first point | 29 s, the same | the sweep's own solution |
+| nodesets, slow | gmin stepping, 101 s | failed, also the transient operating point | the cell's old guesses, now in benches/nodesets.sp |
 
 benches/nodesets.inc already held the reference's nodes, since it is written
 from an operating point of the whole amplifier, so it was not regenerated.
+The bench that writes it, benches/nodesets.sp, starts cold and lost its
+operating point at slow without the cell's guesses, so the same 41 guesses
+now stand in that deck, on the reference's nodes under xdut; with them it
+converged at slow as before (tt and fast converged without them).
 The slower model bench seen at first (every operating point through gmin
 stepping) came from the thin-oxide output inverter of the new level_down, not
 from the guesses (note: level_down read high while avdd was absent). The
@@ -42,4 +47,6 @@ Trim, model and quiescent (`signoff sim signoff/dactrimopamp.toml quiescent
 trim model --corner tt --samples 0 -j 3`) on commit 4d0eb31 and on the same
 tree with the code block removed (and a first form of the level_down change), model and quiescent again on commit
 d15bcd1; the sweep deck of the loop-gain bench at tt on both netlists; `make
-calibration` (tt, samples 20001 and 20002) on commit d15bcd1.
+calibration` (tt, samples 20001 and 20002) on commit d15bcd1; `signoff sim
+signoff/dactrimopamp.toml nodesets --corner tt,slow,fast --samples 0` on
+commit 373c7c5, and at slow again with the guesses in the deck.
