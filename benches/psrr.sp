@@ -12,6 +12,10 @@ xdut avdd dvdd 0 inp out out ibias cal_l rst_l code_l6 code_l5 code_l4 code_l3 c
 rload out mid 10k
 cload out mid 100p
 
+* the DAC reference's guesses, after the last element (note: initial guesses
+* inside a product cell)
+.include $ROOT/benches/reference_guesses.inc
+
 .control
 set num_threads=1
 * small-signal from avdd; a DC difference would sit below the solver's tolerance
