@@ -27,7 +27,7 @@ the cell was run at tt without mismatch, with and without it:
 | loop-gain sweep at code 64 | 46 s, gmin stepping at its first point | 29 s, the same | the sweep's own solution |
 | nodesets, slow | gmin stepping, 101 s | failed, also the transient operating point | the cell's old guesses, now in benches/nodesets.sp |
 | swing, tt at -40 C | 21.13 and 8.54 mV of headroom, 220 s | operating point failed | the same guesses, in benches/reference_guesses.inc |
-| psrr | 107.68 dB at tt | | benches/reference_guesses.inc |
+| psrr | | 107.68 dB at tt (slow stopped unfinished) | benches/reference_guesses.inc |
 
 benches/nodesets.inc already held the reference's nodes, since it is written
 from an operating point of the whole amplifier, so it was not regenerated.
