@@ -34,6 +34,7 @@ class StandIn(unittest.TestCase):
                 (base / f"spice/{name}.spice").write_text(f"* empty {name}\n")
             (base / "spice/dactrimopamp_analog.spice").write_text((CASES / case).read_text())
             (base / "benches/run_mode.inc").write_text((ROOT / "benches/run_mode.inc").read_text())
+            (base / "benches/reference_guesses.inc").write_text("* no DAC reference in a stand-in\n")
 
             # kit header for the buffers
             models = kit() / "libs.tech/ngspice"
