@@ -235,7 +235,10 @@ def reference_margin(folder, root, header, netlist, solutions, vdd, dvdd):
     found = re.findall(r"^reference loop ugf_hz=(\S+) phase_deg=(\S+)\s*$", log, re.M)
     if len(found) != 1:
         raise SimulationError("the reference loop gave no crossover")
-    return float(found[0][0]), 180 + float(found[0][1])
+    margin = 180 + float(found[0][1])
+    if not 0 <= margin <= 180:
+        raise SimulationError(f"reference loop margin {margin:.6g} deg lies outside 0 to 180 deg")
+    return float(found[0][0]), margin
 
 
 def grid(kind, vdd):
