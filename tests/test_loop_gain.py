@@ -111,7 +111,7 @@ class Figures(unittest.TestCase):
             loop_gain.openloop_figures([point(64, 0.0, 80.0, 0.9e6, -110.0)], 1.65)
 
     def test_margin_outside_0_to_180_fails(self):
-        for name in ("loop_wrapped_phase.log", "loop_negative_margin.log"):
+        for name in ("loop_wrapped_phase.txt", "loop_negative_margin.txt"):
             points = loop_gain.parse_points((CASES / name).read_text())
             self.assertGreater(len(points), 1)
             with self.subTest(name), self.assertRaises(loop_gain.SimulationError):

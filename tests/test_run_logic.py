@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 import run_logic  # noqa: E402
 
-BAD_CASES = ("logic_zero_checks.log", "logic_no_count.log", "logic_garbled_count.log")
+BAD_CASES = ("logic_zero_checks.txt", "logic_no_count.txt", "logic_garbled_count.txt")
 
 # stand-ins for Icarus
 FAKE_IVERILOG = """#!/bin/sh
@@ -34,7 +34,7 @@ def lines(name):
 
 class Summary(unittest.TestCase):
     def test_sound_run(self):
-        self.assertEqual(run_logic.read_summary(lines("logic_sound.log"), "failures"), (0, 243061))
+        self.assertEqual(run_logic.read_summary(lines("logic_sound.txt"), "failures"), (0, 243061))
 
     def test_bad_count_fails(self):
         for name in BAD_CASES:
@@ -56,14 +56,14 @@ class Command(unittest.TestCase):
                 (tools / name).chmod(0o755)
             (cases / "trim_search_tb.log").write_text((CASES / bench_case).read_text())
             (cases / "trim_search_reset_tb.log").write_text(
-                (CASES / "logic_reset_sound.log").read_text())
+                (CASES / "logic_reset_sound.txt").read_text())
             environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
             environment.update(PATH=f"{tools}:{os.environ['PATH']}", LOGIC_CASES=str(cases))
             return subprocess.run([sys.executable, str(ROOT / "benches/logic/run_logic.py"), str(run)],
                                   env=environment, capture_output=True, text=True)
 
     def test_sound_run_prints_figures(self):
-        done = self.run_case("logic_sound.log")
+        done = self.run_case("logic_sound.txt")
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertIn("failures = 0", done.stdout)
         self.assertIn("bench_checks = 243061", done.stdout)
