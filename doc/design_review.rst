@@ -180,9 +180,10 @@ Review of the first whole circuit
      - ``signoff sim ... comparator`` on the schematics: 0.012 mV at tt (commit
        4c68298), 0.018 mV at slow and 0.020 mV at fast (commit 4a2aa6f), each
        with the two previous decisions run as 16 us slots from a reset state;
-       at the crossings (commit cf5c418) at most 0.0195 mV (ff_wcs). These runs
-       predate the replica DAC and were not made again on commit c6f6f4c. The
-       model takes its comparator gain and static threshold from a DC sweep of
+       at the crossings (commit cf5c418) at most 0.0195 mV (ff_wcs). Run again
+       on commit c956e69, with the replica DAC, the nulling resistors and the
+       new level_down: 0.0164 mV at tt, 0.0195 at slow, 0.0117 at fast and
+       0.0180 at fast_cold (finding 28). The model takes its comparator gain and static threshold from a DC sweep of
        the same part in its own bench rather than from this bench: 89.5 to
        96.7 dB and -2.5 to +3.6 uV over 60 samples (sign-off run of commit
        f497144); the dynamic part that this bench sees is left out of the
@@ -368,7 +369,10 @@ capacitors grew, unless a row says otherwise.
      - Least phase margin 48.3 deg at fast_cold (code 0, 2.7 V of common
        mode), 51.0 at ss_bcs, 54.7 at fast_hot_low, 58.3 at ff_wcs, 61.5 at
        slow_hot. With Miller capacitors of 80u x 80u (commit 9a917d8):
-       52.2 deg at fast_cold in the sign-off run of commit c6f6f4c.
+       52.2 deg at fast_cold in the sign-off run of commit c6f6f4c. With the
+       nulling resistors and wire loads (commit 7c21f21): 67.9 deg at
+       fast_cold in the sign-off run of commit f58811a, 69.1 at ss_bcs and
+       70.3 at fast_hot_low; the other crossings were not run again.
      - Mended; fast_cold is a corner of dactrimopamp.toml with its own row,
        phase_margin_fast_cold.
    * - swing
@@ -460,3 +464,146 @@ signoff/dactrimopamp.toml -j 8``), and each planted fault was caught there.
        settle_raw_bias_ok fails logic_bench; pmos_pair_drains_swapped fails
        the LVS of input_stage in its own configuration.
      - None needed.
+
+Review of the signed-off circuit
+--------------------------------
+
+The circuit signed off on commit f497144 was read again as netlists,
+layouts and waveforms, with single runs outside its benches. The findings
+below are the ones mended on the schematics before the remaining cells are
+drawn; the layout findings and the stale crossings follow with the drawing
+and the power-down mode. Numbers continue from the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 26
+     - Least phase margin 52.2 deg at fast_cold (code 0, common mode 2.7 V),
+       2.2 deg above the limit. The output pole (about 1.35 MHz) sits 1.4
+       times above the crossover, and the Miller switches' 0.7 to 3 kOhm
+       make a zero far above it.
+     - medium
+     - RZ1 and RZ2, rppd 1u x 23u (6.0 kOhm at typical, 5.3 kOhm at bcs and
+       -40 C), between each Miller capacitor and its switch. No change in
+       quiescent current. Sizes scanned from 3 to 8 kOhm (note: phase margin
+       at fast and cold).
+     - ``signoff sim ... stability --corner tt,slow,fast,fast_cold --samples
+       0`` on commit 7c21f21, wire loads in place: least margin 74.0 deg at
+       tt, 77.1 at slow, 69.9 at fast and 67.9 at fast_cold (all at code 0,
+       common mode 2.0 to 2.8 V). Two mismatch samples at fast_cold, with the
+       resistors' own mismatch: 69.8 and 69.2 deg. Crossings ss_bcs 69.1 and
+       fast_hot_low 70.3 deg. Calibration at tt, three samples, same commit:
+       residual 0.007 to 0.049 mV, settling 132.08 to 132.58 us. quiescent
+       162.67 uA at tt, as before. ``signoff run signoff/dactrimopamp.toml
+       -j 8`` in ``.ci/run`` on a fresh clone of commit f58811a: least margin
+       74.0, 77.1, 69.9 and 67.9 deg at tt, slow, fast and fast_cold;
+       ugf_ratio at most 1.198 (slow); residual offset at most 0.112 mV and
+       settling at most 132.58 us over the nine calibration transients.
+   * - 27
+     - dac_reference is a self-biased follower loop with a start-up kick, and
+       no bench opened its loop or started it from 0 V; in the calibration it
+       started from an operating point steered by .nodeset lines inside the
+       cell.
+     - medium
+     - The guesses leave the cell. The benches whose operating points failed
+       without them carry them (nodesets.sp inline; swing and psrr through
+       benches/reference_guesses.inc). A startup bench ramps dvdd and then
+       avdd from 0 V with no guesses, raises en and ibias, and reads the
+       channel current of one DAC unit; the stability bench opens the loop at
+       the gate of the follower XMF (notes: guesses inside a product cell,
+       start-up bench from 0 V, phase margin of the DAC reference loop).
+     - ``signoff sim ... startup --corner tt,slow,fast --samples 0`` on commit
+       ef310b9: reference_ready_us 10.0, 9.0 and 11.9 us (row at most 30 us),
+       the unit current within 0.002 % of its final level at the second
+       decision. The reference part of the stability bench on commit d15bcd1:
+       reference_pm_deg 64.7 deg at tt, 71.9 at slow, 58.1 at fast and 60.0
+       at fast_cold (row at least 45 deg), crossover 74 to 123 kHz.
+       Calibration at tt without the cell's guesses (``make calibration``,
+       two samples of seed 2, commit f58811a): codes 75 and 67, residual
+       0.061 and 0.114 mV, reference_ready_us 9.8 and 10.1 us.
+       The same sign-off run on commit f58811a: reference_ready_us 10.0, 9.1,
+       11.8 and 6.5 us at tt, slow, fast and fast_cold; reference_pm_deg 64.7,
+       71.9, 58.2 and 60.0 deg.
+   * - 28
+     - The comparator bench stopped on a syntax error, because nodesets.inc
+       sets guesses on cm and inn, which the deck lacked; its figures
+       predated the replica DAC and the 9.6 pF Miller capacitors.
+     - medium
+     - The amplifier's inputs in the deck are named cm and inn, as in the DC
+       benches.
+     - ``signoff sim signoff/dactrimopamp.toml comparator --corner
+       tt,slow,fast,fast_cold --samples 0`` on commit c956e69 (replica DAC,
+       nulling resistors, wire loads and the new level_down): decision
+       threshold 0.0164 mV at tt, 0.0195 at slow, 0.0117 at fast and 0.0180 at
+       fast_cold, against the 0.05 mV of the dead-zone budget; balance 0.033
+       to 0.048 mV; no failed analysis. About 11 minutes of one core at tt.
+   * - 29
+     - Only out carried an estimated wire load. 100 fF on gp and gn and
+       200 fF on the DAC's summing-node lines took 0.23 deg off the least
+       margin at fast_cold.
+     - low
+     - A floor plan of the whole IP (doc/floorplan.md) with every net between
+       cells routed in it, and a plain capacitor on each at the level where
+       the net is seen whole: 3 fF (bias_ok) to 258 fF (cal), from Magic's
+       extraction of minimum Metal2 and Metal3 tracks with the kit's rules
+       (``make wire-cap``: 0.22 fF/um for analog lines at twice the minimum
+       space, 0.46 fF/um for control lines at minimum pitch).
+     - The stability and calibration runs of finding 26 include them.
+       The sign-off run of commit f58811a meets every row with them.
+   * - 31
+     - Three checks could pass silently: run_logic.py took a testbench that
+       ran no checks; psrr.sp printed a vanishing response as a huge
+       rejection; loop_gain.py read a wrapped phase as more than 180 deg of
+       margin.
+     - medium
+     - run_logic.py fails on a count of zero checks and on a count line that
+       is missing, repeated or garbled, and prints figures only when both
+       testbenches are sound. psrr.sp prints no figure below a response of
+       -160 dB (10 nV a volt). loop_gain.py raises an error on a margin
+       outside 0 to 180 deg.
+     - ``make unit-tests``: test_run_logic.py (cases logic_zero_checks,
+       logic_no_count, logic_garbled_count, each failing the old code),
+       test_psrr.py (the deck itself in ngspice around stand-in buffers:
+       90.46 dB on a sound one, no figure at -220 dB or without a response;
+       the old deck printed 220 dB), test_loop_gain.py (cases
+       loop_wrapped_phase at 415 deg and loop_negative_margin at -7.2 deg).
+       ``signoff sim ... psrr --corner tt --samples 0``: 107.68 dB before
+       and after.
+   * - 37
+     - test_model.py passed with the comparator level doubled (10 mV
+       tolerance around 11 mV), never asserted sigma_mv and p999_mv, and drew
+       from two identical samples.
+     - low
+     - The comparator level is read from ramped sweeps and checked to
+       0.01 mV; sigma_mv and p999_mv are asserted on known draws, with a case
+       where the 99.9 % point differs from the largest; the draw test uses
+       samples of 0.25 and 1 mV.
+     - Each mutation tried on a copy against the mended tests, each caught:
+       comparator level doubled in measure.py, sigma_mv and p999_mv each
+       doubled, the draw always taking the first sample or the last, and the
+       offset spread forced to zero. The first four passed the old tests;
+       the last two were not tried on them.
+   * - 42
+     - With dvdd up and avdd at 0 V, level_down's dvdd inverter turned its
+       grounded input into a high output, so bias_ok and cmp read high and a
+       search with en high latched code 127 and raised ready.
+     - high
+     - A second avdd inverter (M8, M9, 2 um long so it draws little at its
+       threshold) and a second dvdd inverter, so y follows a through nodes that
+       are low while avdd is absent (note: level_down read high while avdd was
+       absent). No static current in run.
+     - benches/cells/level_down.sp on commit ccdabbc at tt, slow and fast: y
+       with avdd at 0 V below 1.2 uV (1.2 V before), threshold 1.59 V at tt
+       (1.64 V before), delays 2.0 to 3.4 ns. The startup bench's late case
+       (en up and avdd gone, avdd back 200 us after en) on commit ef310b9 at
+       tt, slow and fast: ready_before_avdd 0, ready 147 to 148 us after avdd
+       rises, final code 63. Rows late_avdd_ready (at most 0) and
+       late_avdd_search (at least 128 us, one whole search): in the sign-off
+       run of commit f58811a ready_before_avdd is 0 and ready rises 146 to
+       148 us after avdd at tt, slow, fast and fast_cold.

@@ -29,50 +29,59 @@ application circuits.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit f497144 with an empty HOME,
+Figures from `.ci/run` on a fresh clone of commit f58811a with an empty HOME,
 which runs `make test`: `signoff run` on each configuration with `-j 8`. It
-passed in 26 min 27 s of wall time on this 8-core machine (164 min of CPU).
-dactrimopamp, input_stage and summing_stage each ended SIGNOFF PASS: every
-row is met, and the three planted faults of dactrimopamp and the layout fault
-of input_stage were caught. signoff/pending, which CI prints after every run,
-held only the datasheet, written after that run.
+passed in 26 min 41 s of wall time on this 8-core machine (167 min of CPU).
+input_stage and summing_stage ended SIGNOFF PASS. dactrimopamp ended SIGNOFF
+OPEN: every built row is met and its three planted faults were caught, and
+the four rows of the power-down mode, which is not built yet, print no value
+and stand in signoff/pending, which CI prints after every run.
 
 In every bench input_stage and summing_stage are simulated from their
 extracted netlists (with C parasitics, fingers merged); the other cells from
-their schematics. signoff calls a figure "on the schematic" while any cell of
-its bench is not extracted, so every analog row reads so. The rows of the
-calibration transient take 3 mismatch samples at each of tt, slow and fast
-(the whole-circuit row 3 at tt only), the rows of the trim bench and the model
-20 at each, all with fixed seeds; the other analog rows run each corner once
-without mismatch. The logic and flow rows have no analog corner and are
-printed at tt. The table is signoff's spec/table.md of that run, copied
-unchanged.
+their schematics, with the estimated wire loads of the floor plan
+(doc/floorplan.md) on every net between cells. signoff calls a figure "on the
+schematic" while any cell of its bench is not extracted, so every analog row
+reads so. The rows of the calibration transient take 3 mismatch samples at
+each of tt, slow and fast (the whole-circuit row 3 at tt only), the rows of
+the trim bench and the model 20 at each, all with fixed seeds; the other
+analog rows run each corner once without mismatch. The logic and flow rows
+have no analog corner and are printed at tt. The table is signoff's
+spec/table.md of that run, copied unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: residual offset after the calibration transient | at most 0.5 | 0.075876 | mV | tt sample 2 | 0.021175 | 0.075876 | met on the schematic |
-| Residual offset at mid-supply after the full calibration transient | at most 0.5 | 0.094683 | mV | slow sample 2 | 0.0042317 | 0.094683 | met on the schematic |
-| Enable to unity-gain buffer output within 1 mV of its final value | at most 200 | 132.9 | us | fast sample 2 | 132.33 | 132.9 | met on the schematic |
-| Residual offset at mid-supply after the search on DC operating points | at most 0.5 | 0.15297 | mV | slow sample 14 | 0.0042572 | 0.15297 | met on the schematic |
-| Input-referred trim range, the smaller of its two sides | at least 12 | 13.922 | mV | fast sample 8 | 13.922 | 18.858 | met on the schematic |
-| Largest input-referred step between adjacent trim codes | at most 0.35 | 0.30803 | mV | slow sample 12 | 0.22892 | 0.30803 | met on the schematic |
-| Offset at mid-supply before trim (reported) | no limit | 0.80105 | mV | tt sample 1 | 0.10023 | 3.1894 | measured on the schematic (stretch) |
-| Largest trimmed offset with the input common mode at either rail (reported) | no limit | 0.61019 | mV | tt sample 1 | 0.13934 | 3.0888 | measured on the schematic (stretch) |
-| Phase margin, unity-gain buffer with 10 kOhm and 100 pF to mid-supply | at least 50 | 52.235 | deg | fast_cold | 52.235 | 59.234 | met on the schematic |
-| Highest over lowest unity-gain frequency, input common mode from rail to rail | at most 1.4 | 1.1748 |  | fast_cold | 1.1511 | 1.1748 | met on the schematic |
-| Unity-gain frequency at mid-supply common mode (reported) | no limit | 0.67604 | MHz | tt | 0.63394 | 0.8688 | measured on the schematic (stretch) |
+| Whole circuit at typical: residual offset after the calibration transient | at most 0.5 | 0.04888 | mV | tt sample 2 | 0.007001 | 0.04888 | met on the schematic |
+| Residual offset at mid-supply after the full calibration transient | at most 0.5 | 0.11214 | mV | slow sample 2 | 0.007001 | 0.11214 | met on the schematic |
+| Enable to unity-gain buffer output within 1 mV of its final value | at most 200 | 132.58 | us | tt sample 2 | 131.34 | 132.58 | met on the schematic |
+| Residual offset at mid-supply after the search on DC operating points | at most 0.5 | 0.14022 | mV | slow sample 7 | 0.0042908 | 0.14022 | met on the schematic |
+| Input-referred trim range, the smaller of its two sides | at least 12 | 14.008 | mV | fast sample 8 | 14.008 | 18.988 | met on the schematic |
+| Largest input-referred step between adjacent trim codes | at most 0.35 | 0.30451 | mV | slow sample 12 | 0.22783 | 0.30451 | met on the schematic |
+| Offset at mid-supply before trim (reported) | no limit | 0.80129 | mV | tt sample 1 | 0.098266 | 3.1863 | measured on the schematic (stretch) |
+| Largest trimmed offset with the input common mode at either rail (reported) | no limit | 0.6041 | mV | tt sample 1 | 0.1428 | 3.0859 | measured on the schematic (stretch) |
+| Phase margin, unity-gain buffer with 10 kOhm and 100 pF to mid-supply | at least 50 | 67.894 | deg | fast_cold | 67.894 | 77.083 | met on the schematic |
+| Highest over lowest unity-gain frequency, input common mode from rail to rail | at most 1.4 | 1.1982 |  | slow | 1.1667 | 1.1982 | met on the schematic |
+| Unity-gain frequency at mid-supply common mode (reported) | no limit | 0.68997 | MHz | tt | 0.64071 | 0.88262 | measured on the schematic (stretch) |
 | Output high to the upper rail, 10 kOhm to mid-supply | at most 150 | 34.697 | mV | slow temp=125 | 23.745 | 34.697 | met on the schematic |
 | Output low to the lower rail, 10 kOhm to mid-supply | at most 150 | 16.159 | mV | slow temp=125 | 8.658 | 16.159 | met on the schematic |
 | Quiescent analog supply current | at most 200 | 162.67 | uA | tt | 162.67 | 162.67 | met on the schematic |
 | Open-loop DC gain with the full load | at least 85 | 91.009 | dB | fast | 91.009 | 94.545 | met on the schematic (stretch) |
 | DC power supply rejection, unity-gain buffer | at least 70 | 93.717 | dB | fast_cold | 93.717 | 107.68 | met on the schematic (stretch) |
-| Trim code of the noiseless model against the transistor search | at most 1 | 1 | codes | slow sample 10 | 0 | 1 | met on the schematic |
+| Supplies ramped from 0 V, en and ibias to the DAC reference within 1 % of its final current | at most 30 | 11.846 | us | fast | 6.4625 | 11.846 | met on the schematic |
+| Phase margin of the DAC reference loop | at least 45 | 58.175 | deg | fast | 58.175 | 71.864 | met on the schematic |
+| Power-down released to unity-gain buffer output within 1 mV of its final value, code kept | at most 20 |  | us |  |  |  | not measured |
+| Residual offset at mid-supply after power-down and wake-up | at most 0.5 |  | mV |  |  |  | not measured |
+| avdd current in power-down, ibias off | at most 0.1 |  | uA |  |  |  | not measured |
+| avdd current in power-down, ibias off, at every corner (reported) | no limit |  | uA |  |  |  | not measured (stretch) |
+| Trim code of the noiseless model against the transistor search | at most 1 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
 | Failed checks of the self-checking search bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs left unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners | at least 0 | 798.59 | ns | tt | 798.59 | 798.59 | met |
 | Worst hold slack, slow and fast corners | at least 0 | 0.1289 | ns | tt | 0.1289 | 0.1289 | met |
-| Phase margin, unity-gain buffer, at ff, 3.6 V, -40 C | at least 50 | 52.235 | deg | fast_cold | 52.235 | 52.235 | met on the schematic |
+| Phase margin, unity-gain buffer, at ff, 3.6 V, -40 C | at least 50 | 67.894 | deg | fast_cold | 67.894 | 67.894 | met on the schematic |
+| ready high while en is up and avdd is absent, before the search that follows avdd | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| avdd rising to ready in the late case, at least one whole search | at least 128 | 146 | us | fast_cold | 146 | 148 | met on the schematic |
 
 The model's residual offset over 10,000 drawn parts a corner, with decision
 noise, beside the transistor search of the same 20 samples (`python3
@@ -81,14 +90,13 @@ model/residual_mc.py` on the model bench's runs of that sign-off run, which
 
 | Corner | Model sigma | Model 99.9 % | Model largest | Transistors sigma | Transistors largest | Unit |
 |---|---|---|---|---|---|---|
-| tt | 0.075 | 0.150 | 0.158 | 0.058 | 0.122 | mV |
-| slow | 0.080 | 0.161 | 0.185 | 0.100 | 0.153 | mV |
-| fast | 0.070 | 0.145 | 0.158 | 0.053 | 0.129 | mV |
+| tt | 0.074 | 0.149 | 0.163 | 0.073 | 0.123 | mV |
+| slow | 0.079 | 0.157 | 0.176 | 0.099 | 0.140 | mV |
+| fast | 0.069 | 0.140 | 0.150 | 0.062 | 0.115 | mV |
 
-The ratios of the sigmas, 1.28, 0.80 and 1.32, lie inside the scatter of a
-sigma taken from 20 samples (about 30 % either way), and pooled over the three
-corners the two agree within 2 % (0.075 against 0.077 mV rms). No drawn part
-exceeds 0.5 mV. The datasheet explains how the parts are drawn.
+The ratios of the sigmas, 1.02, 0.79 and 1.12, lie inside the scatter of a
+sigma taken from 20 samples (about 30 % either way). No drawn part exceeds
+0.5 mV. The datasheet explains how the parts are drawn.
 
 ## Ports
 
@@ -117,12 +125,21 @@ output, level-shifted to dvdd as cmp, is read through a two-stage synchroniser
 bit. A half-unit DAC cell steered by cal puts each threshold half a step below
 the level that the code applies in run, so the search rounds to the nearest
 code. The DAC's unit current comes from replicas of the input pairs
-(dac_reference), so a step stays near 0.25 mV as gm1 moves with process and
-temperature; the reference settles within 15 us of en, before the first
-decision at about 34 us (two cycles of bias_ok synchroniser, 16 settle cycles and
-one 16-cycle slot of trim_search at 1 MHz). At 1 MHz ready rises 131.5 us after en at typical, and
-the output is within 1 mV of its final value about 132.5 us after en (sign-off
-run of commit c6f6f4c, tt, three mismatch samples).
+(dac_reference, a follower loop with a start-up kick and no initial guess),
+so a step stays near 0.25 mV as gm1 moves with process and temperature. From
+supplies ramped from 0 V the unit current is within 1 % of its final level 6.5
+to 11.9 us after en, before the first decision ends at about 34 us (two
+cycles of bias_ok synchroniser, 16 settle cycles and one 16-cycle slot of
+trim_search at 1 MHz). At 1 MHz ready rises 131.5 us after en, and the output
+is within 1 mV of its final value 132.1 to 132.6 us after en at typical
+(sign-off run of commit f58811a, startup bench at every corner, calibration
+transients on three mismatch samples at tt).
+
+The logic may be powered before the amplifier. While avdd is absent,
+level_down reads bias_ok and cmp low, so a search started by en waits for
+avdd and ibias and then runs whole; in the startup bench en rises 200 us
+before avdd, and ready stays low until 146 to 148 us after avdd rises (same
+run).
 
 | Slot | Cycles | cal | rst | code |
 |---|---|---|---|---|
@@ -151,16 +168,20 @@ search logic from en for 240 us at tt, on the two samples of the mismatch draw
 samples, the range of the final code, ready_us (en to ready),
 reference_ready_us (start-up of the DAC reference), residual_offset_mv and
 settle_us (en to the output within 1 mV), then the three calibration rows;
-each sample's own figures are in its run.log. On commit f497144 sample 20001 ended on code 75, eleven codes
-from mid-scale, and sample 20002 on code 66. Each run's deck, log and
-waveforms (calibration.txt) land in build/calibration/spec/calibration/. It
-took 3 minutes on two cores after the build in that run.
+each sample's own figures are in its run.log. On commit f58811a sample 20001
+ended on code 75, eleven codes from mid-scale, with 0.061 mV left, and sample
+20002 on code 67 with 0.114 mV. Each run's deck, log and waveforms
+(calibration.txt) land in build/calibration/spec/calibration/. The run took
+about 4 minutes on two cores after the build. Until the power-down mode is
+built, the two rows of its wake-up print "not measured" and the command exits
+with status 1 after printing every figure.
 
 `make test` is what CI runs. Its report lands in build/signoff/NAME/ for each
 configuration: report.json with the verdict and every figure, spec/table.md
 with the rows, and each run's deck and log under spec/BENCH/. The pending list
 is printed last. On this 8-core machine `.ci/run`, which is mostly
-`make test`, took 26 min 19 s on a fresh clone of commit b9e0c7e.
+`make test`, took 26 min 41 s on a fresh clone of commit f58811a (167 min of
+CPU).
 
 Other targets, none of them run by CI:
 

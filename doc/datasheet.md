@@ -18,10 +18,10 @@ within 1 mV of its final value.
 
 | Parameter | tt | Over the corners | Limit | Unit |
 |---|---|---|---|---|
-| Residual offset after calibration, mid-supply | 0.021 to 0.076 | at most 0.095 (slow) | 0.5 | mV |
-| Enable to output within 1 mV of its final value | 132.4 to 132.7 | at most 132.9 (fast) | 200 | us |
-| Unity-gain frequency, mid-supply | 0.68 | 0.63 to 0.87 | | MHz |
-| Phase margin, buffer with 10 kOhm and 100 pF | 58.7 | at least 52.2 (fast_cold) | 50 | deg |
+| Residual offset after calibration, mid-supply | 0.007 to 0.049 | at most 0.112 (slow) | 0.5 | mV |
+| Enable to output within 1 mV of its final value | 132.1 to 132.6 | at most 132.6 (tt) | 200 | us |
+| Unity-gain frequency, mid-supply | 0.69 | 0.64 to 0.88 | | MHz |
+| Phase margin, buffer with 10 kOhm and 100 pF | 74.0 | at least 67.9 (fast_cold) | 50 | deg |
 | Open-loop DC gain | 94.4 | at least 91.0 (fast) | 85 (stretch) | dB |
 | Quiescent current, avdd | 162.7 | | 200 (at tt) | uA |
 
@@ -79,8 +79,8 @@ whenever ibias flows. Raising en starts a calibration:
 bias_ok comes from a mirrored leg of ibias, so a reference that comes up late
 only delays the search. en may also be raised before avdd is on: without avdd
 the shifters read bias_ok and the comparator low, so the logic waits and ready
-stays low until avdd and ibias are up and a full search has run (ready 147 to
-148 us after avdd rises, startup bench at tt, slow and fast, commit ef310b9).
+stays low until avdd and ibias are up and a full search has run (ready 146 to
+148 us after avdd rises, startup bench of the sign-off run of commit f58811a).
 A half-unit DAC cell, on only during the search, puts
 every decision threshold half a step below the level that its code applies in
 run, so the search rounds to the nearest code and leaves at most half a step
@@ -93,8 +93,8 @@ time in the sign-off run is given under Electrical characteristics.
 ![Calibration transient](plots/calibration.png)
 
 *Calibration transient of the unity-gain buffer at mid-supply, tt, mismatch
-sample 20001 (`make calibration` on commit f497144). The code moves from 64 to 75 and leaves
-0.101 mV of offset. While the Miller capacitors are open the output swings
+sample 20001 (`make calibration` on commit f58811a). The code moves from 64
+to 75 and leaves 0.061 mV of offset. While the Miller capacitors are open the output swings
 from rail to rail as each decision resolves, and the code is read here once a
 clock period.*
 
@@ -118,7 +118,7 @@ Notes for integration:
 
 Every row of the sign-off with its limit, worst figure and where it was
 found, from spec/table.md of `signoff run signoff/dactrimopamp.toml -j 8` in
-`.ci/run` on a fresh clone of commit f497144. Limits are the specification's.
+`.ci/run` on a fresh clone of commit f58811a. Limits are the specification's.
 In every bench input_stage and summing_stage are simulated from their
 extracted layouts (capacitance only, fingers merged) and every other block
 from its schematic, so signoff reads each analog row as "on the schematic";
@@ -130,24 +130,28 @@ the other analog rows run each corner without mismatch.
 
 | Row | Limit | Worst | Unit | Where | Range | From |
 |---|---|---|---|---|---|---|
-| Residual offset after the calibration transient, tt (whole circuit at typical) | at most 0.5 | 0.076 | mV | tt sample 2 | 0.021 to 0.076 | schematic, 2 blocks extracted |
-| Residual offset after the calibration transient | at most 0.5 | 0.095 | mV | slow sample 2 | 0.004 to 0.095 | schematic, 2 blocks extracted |
-| Enable to buffer output within 1 mV of its final value | at most 200 | 132.9 | us | fast sample 2 | 132.3 to 132.9 | schematic, 2 blocks extracted |
-| Residual offset after the search on DC operating points | at most 0.5 | 0.153 | mV | slow sample 14 | 0.004 to 0.153 | schematic, 2 blocks extracted |
-| Trim range, the smaller of its two sides, input referred | at least 12 | 13.92 | mV | fast sample 8 | 13.92 to 18.86 | schematic, 2 blocks extracted |
-| Largest step between adjacent trim codes, input referred | at most 0.35 | 0.308 | mV | slow sample 12 | 0.229 to 0.308 | schematic, 2 blocks extracted |
+| Residual offset after the calibration transient, tt (whole circuit at typical) | at most 0.5 | 0.049 | mV | tt sample 2 | 0.007 to 0.049 | schematic, 2 blocks extracted |
+| Residual offset after the calibration transient | at most 0.5 | 0.112 | mV | slow sample 2 | 0.007 to 0.112 | schematic, 2 blocks extracted |
+| Enable to buffer output within 1 mV of its final value | at most 200 | 132.6 | us | tt sample 2 | 131.3 to 132.6 | schematic, 2 blocks extracted |
+| Residual offset after the search on DC operating points | at most 0.5 | 0.140 | mV | slow sample 7 | 0.004 to 0.140 | schematic, 2 blocks extracted |
+| Trim range, the smaller of its two sides, input referred | at least 12 | 14.01 | mV | fast sample 8 | 14.01 to 18.99 | schematic, 2 blocks extracted |
+| Largest step between adjacent trim codes, input referred | at most 0.35 | 0.305 | mV | slow sample 12 | 0.228 to 0.305 | schematic, 2 blocks extracted |
 | Offset at mid-supply before trim (reported) | | | mV | | 0.10 to 3.19 | schematic, 2 blocks extracted |
 | Trimmed offset with the input common mode at either rail (reported) | | | mV | | 0.14 to 3.09 | schematic, 2 blocks extracted |
-| Phase margin, buffer with 10 kOhm and 100 pF to mid-supply | at least 50 | 52.2 | deg | fast_cold | 52.2 to 59.2 | schematic, 2 blocks extracted |
-| Phase margin at ff, 3.6 V, -40 C | at least 50 | 52.2 | deg | fast_cold | | schematic, 2 blocks extracted |
-| Highest over lowest unity-gain frequency, input from rail to rail | at most 1.4 | 1.175 | | fast_cold | 1.151 to 1.175 | schematic, 2 blocks extracted |
-| Unity-gain frequency at mid-supply (reported) | | | MHz | | 0.634 (fast) to 0.869 (fast_cold) | schematic, 2 blocks extracted |
+| Phase margin, buffer with 10 kOhm and 100 pF to mid-supply | at least 50 | 67.9 | deg | fast_cold | 67.9 to 77.1 | schematic, 2 blocks extracted |
+| Phase margin at ff, 3.6 V, -40 C | at least 50 | 67.9 | deg | fast_cold | | schematic, 2 blocks extracted |
+| Highest over lowest unity-gain frequency, input from rail to rail | at most 1.4 | 1.198 | | slow | 1.167 to 1.198 | schematic, 2 blocks extracted |
+| Unity-gain frequency at mid-supply (reported) | | | MHz | | 0.641 (fast) to 0.883 (fast_cold) | schematic, 2 blocks extracted |
 | Output high to avdd, 10 kOhm to mid-supply, slow, -40 and 125 C | at most 150 | 34.7 | mV | slow, 125 C | 23.7 to 34.7 | schematic, 2 blocks extracted |
 | Output low to vss, 10 kOhm to mid-supply, slow, -40 and 125 C | at most 150 | 16.2 | mV | slow, 125 C | 8.7 to 16.2 | schematic, 2 blocks extracted |
 | Quiescent avdd current | at most 200 | 162.7 | uA | tt | | schematic, 2 blocks extracted |
 | Open-loop DC gain with the full load (stretch) | at least 85 | 91.0 | dB | fast | 91.0 to 94.5 | schematic, 2 blocks extracted |
 | DC power supply rejection, buffer (stretch) | at least 70 | 93.7 | dB | fast_cold | 93.7 to 107.7 | schematic, 2 blocks extracted |
-| Trim code of the noiseless model against the transistor search | at most 1 | 1 | codes | slow sample 10 | 0 to 1 | model against the schematic |
+| DAC reference within 1 % of its current, supplies from 0 V, from en | at most 30 | 11.8 | us | fast | 6.5 to 11.8 | schematic, 2 blocks extracted |
+| Phase margin of the DAC reference loop | at least 45 | 58.2 | deg | fast | 58.2 to 71.9 | schematic, 2 blocks extracted |
+| ready high with en up and avdd absent (project row) | at most 0 | 0 | | | 0 at every corner | schematic, 2 blocks extracted |
+| avdd rising to ready with en already up (project row) | at least 128 | 146 | us | fast_cold | 146 to 148 | schematic, 2 blocks extracted |
+| Trim code of the noiseless model against the transistor search | at most 1 | 0 | codes | | 0 on every sample | model against the schematic |
 | Failed checks of the self-checking search testbench | 0 | 0 | | | 243,061 checks | RTL in Icarus |
 | Outputs left unknown after reset | 0 | 0 | | | 4,547 checks | RTL in Icarus |
 | Routing and DRC violations after the stock flow | 0 | 0 | | | | OpenROAD flow |
@@ -181,16 +185,17 @@ A decision keeps its trial bit when A (V(c) + h + noise) exceeds Vth - mid.
 With the noise set to zero the model picks the same code as the transistor
 search within one code on every sample (model_agreement). The transistor
 search decides at balance, with no threshold, and the model sums bit weights
-measured one at a time, so the two differ only on parts that sit within about
-10 uV of a decision level (slow samples 10 and 14 of the sign-off run, one
-code each). Over the 60 samples of that run the
-comparator's gain is 89.5 to 96.7 dB, its threshold -2.5 to +3.6 uV and the
+measured one at a time, so the two can differ by a code on a part that sits
+within about 10 uV of a decision level. In the sign-off run of commit f58811a
+they agree on all 60 samples (in that of commit f497144, slow samples 10 and
+14 differed by one code). Over the 60 samples of the newer run the
+comparator's gain is 89.5 to 96.7 dB, its threshold -3.7 to +0.4 uV and the
 decision noise 7.7 to 11.1 uV rms. The poly resistors of the divider and of
 the DAC reference make noise in `.noise`, which the bench checks on every
 run. The model's threshold is the static one. The comparator bench, which
 runs each decision as a transient from its reset, found 0.012 to 0.020 mV
-(design review), so the model leaves out a dynamic part of under a tenth of
-a step.
+at tt, slow, fast and fast_cold on commit c956e69 (design review), so the
+model leaves out a dynamic part of under a tenth of a step.
 
 The model's residual offset, with the decision noise, over 10,000 drawn parts
 a corner, beside the transistor search of the same 20 samples
@@ -199,14 +204,13 @@ above; `make residual-mc` runs the same bench and draws on its own):
 
 | Corner | Model sigma | Model 99.9 % | Model largest | Transistors sigma | Transistors largest | Unit |
 |---|---|---|---|---|---|---|
-| tt | 0.075 | 0.150 | 0.158 | 0.058 | 0.122 | mV |
-| slow | 0.080 | 0.161 | 0.185 | 0.100 | 0.153 | mV |
-| fast | 0.070 | 0.145 | 0.158 | 0.053 | 0.129 | mV |
+| tt | 0.074 | 0.149 | 0.163 | 0.073 | 0.123 | mV |
+| slow | 0.079 | 0.157 | 0.176 | 0.099 | 0.140 | mV |
+| fast | 0.069 | 0.140 | 0.150 | 0.062 | 0.115 | mV |
 
-No drawn part exceeds 0.5 mV. The ratio of the two sigmas is 1.28, 0.80 and
-1.32. A sigma taken from 20 samples lies within about 30 % of its true value
-in 95 % of draws, so the two agree within what 20 samples can show. Pooled
-over the three corners they differ by 2 % (0.075 against 0.077 mV rms). The
+No drawn part exceeds 0.5 mV. The ratio of the two sigmas is 1.02, 0.79 and
+1.12. A sigma taken from 20 samples lies within about 30 % of its true value
+in 95 % of draws, so the two agree within what 20 samples can show. The
 spread is set by the half step, since a residual spread evenly over plus or
 minus half a step of 0.25 mV has a sigma of 0.072 mV; the decision noise
 (8 to 11 uV rms) and the threshold (under 4 uV) add little. A drawn part
@@ -217,7 +221,7 @@ them, so the model's tails are only as wide as those 20 parts.
 ![DAC transfer](plots/dac_transfer.png)
 
 *Input offset in run against the trim code at each corner, 20 mismatch samples
-(model bench of the sign-off run of commit f497144). Lines are the model's transfer
+(model bench of the sign-off run of commit f58811a). Lines are the model's transfer
 from each sample's bit weights; dots are the transistor operating points that
 the weights come from.*
 
@@ -231,7 +235,7 @@ the 20 transistor searches of each corner (same run).*
 ![Open-loop gain and phase](plots/openloop.png)
 
 *Open-loop gain and phase with 10 kOhm and 100 pF to mid-supply, input at
-mid-supply, code 64 (openloop bench of the sign-off run of commit f497144).*
+mid-supply, code 64 (openloop bench of the sign-off run of commit f58811a).*
 
 ![Phase margin and unity-gain frequency](plots/margin_ugf.png)
 
