@@ -90,10 +90,12 @@ echo "delay_rise_50mv_ns = $&delay_rise_ns"
 echo "delay_fall_50mv_ns = $&delay_fall_ns"
 
 * output with avdd absent and dvdd up: en, en_n and a are avdd lines, so 0 V
+* va is a pulse source by now, so its pulse is zeroed, not its dc value.
 alter @vavdd[dc] = 0
 alter @ven[dc] = 0
 alter @venn[dc] = 0
-alter @va[dc] = 0
+alter @va[pulse] = [ 0 0 20n 1n 1n 400n 800n ]
+destroy all
 op
 let y_off = v(y)
 let idvdd_off_na = -i(vdvdd) * 1e9

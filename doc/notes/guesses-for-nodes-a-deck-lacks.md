@@ -15,3 +15,9 @@ ngspice refused the guesses.
 The noise deck names the amplifier's inputs cm and inn, so every guess finds
 its node and the operating point starts from the same guesses as in the DC
 benches.
+
+The comparator bench met the same error later: it named the amplifier's
+inputs in_p and in_n, so the guesses on cm and inn stopped it before any
+analysis, and its figures went stale unnoticed. Its inputs are now cm and
+inn too; the bench ran at tt, slow, fast and fast_cold on commit c956e69
+(design review, finding 28).
