@@ -3,9 +3,11 @@
 .subckt trim_search_a dvdd vss clk en cmp bias_ok cal rst ready code6 code5 code4 code3 code2 code1 code0
 
 * input bridges
+* One threshold at half of dvdd, as a flip-flop has: a band between two
+* levels reads x on an edge, and 0 -> x -> 1 is two rising edges.
 ainputs [%vd(clk vss) %vd(en vss) %vd(cmp vss) %vd(bias_ok vss)]
 + [clk_d en_d cmp_d bias_ok_d] trim_search_in
-.model trim_search_in adc_bridge in_low={0.35*dvdd} in_high={0.65*dvdd}
+.model trim_search_in adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 + rise_delay=0.1n fall_delay=0.1n
 
 * search logic
