@@ -136,10 +136,11 @@ is within 1 mV of its final value 132.1 to 132.6 us after en at typical
 transients on three mismatch samples at tt).
 
 The logic may be powered before the amplifier. While avdd is absent,
-level_down reads bias_ok and cmp low, so a search started by en waits for
-avdd and ibias and then runs whole; in the startup bench en rises 200 us
-before avdd, and ready stays low until 146 to 148 us after avdd rises (same
-run).
+level_down reads bias_ok and cmp low, so a search started by en waits.
+ready then rises once a whole search has run after avdd and ibias are both
+up; in the startup bench, where en rises 200 us before avdd, avdd ramps over
+20 us and ibias is applied after it, that is 146 to 148 us after avdd rises
+(same run).
 
 | Slot | Cycles | cal | rst | code |
 |---|---|---|---|---|

@@ -78,9 +78,11 @@ whenever ibias flows. Raising en starts a calibration:
 
 bias_ok comes from a mirrored leg of ibias, so a reference that comes up late
 only delays the search. en may also be raised before avdd is on: without avdd
-the shifters read bias_ok and the comparator low, so the logic waits and ready
-stays low until avdd and ibias are up and a full search has run (ready 146 to
-148 us after avdd rises, startup bench of the sign-off run of commit f58811a).
+the shifters read bias_ok and the comparator low, so the logic waits. ready
+then rises once a whole search has run after avdd and ibias are both up, so
+the host watches ready rather than a fixed delay; in the startup bench, where
+avdd ramps over 20 us and ibias is applied after it, that is 146 to 148 us
+after avdd rises (sign-off run of commit f58811a).
 A half-unit DAC cell, on only during the search, puts
 every decision threshold half a step below the level that its code applies in
 run, so the search rounds to the nearest code and leaves at most half a step
