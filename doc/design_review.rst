@@ -608,8 +608,9 @@ and the power-down mode. Numbers continue from the tables above.
        run of commit f58811a ready_before_avdd is 0 and ready rises 146 to
        148 us after avdd at tt, slow, fast and fast_cold.
    * - 49
-     - Logic view fed by kit buffers, 5 ns steps: en to ready 65.5 us; the
-       bridge's x band doubled edges.
+     - Logic view from kit buffers, 5 ns steps: en to ready 65.5 us; x
+       band doubled edges.
      - low
-     - One bridge threshold, half of dvdd.
-     - logic_view_ready, 131 to 132 us: 131.50 us at tt (commit b896aea).
+     - One threshold, half of dvdd.
+     - logic_view_ready, sign-off run of 4db4b0b: 131.50 us at every corner;
+       late avdd 148 us (was 146).

@@ -29,9 +29,10 @@ application circuits.
 
 ## Results
 
-Figures from `.ci/run` on a fresh clone of commit f58811a with an empty HOME,
+Figures from `.ci/run` on a fresh clone of commit 4db4b0b with an empty HOME,
 which runs `make test`: `signoff run` on each configuration with `-j 8`. It
-passed in 26 min 41 s of wall time on this 8-core machine (167 min of CPU).
+passed in 34 min 36 s of wall time on this 8-core machine (221 min of CPU),
+over the project's budget of 30 minutes (see Using it).
 input_stage and summing_stage ended SIGNOFF PASS. dactrimopamp ended SIGNOFF
 OPEN: every built row is met and its three planted faults were caught, and
 the four rows of the power-down mode, which is not built yet, print no value
@@ -53,7 +54,7 @@ spec/table.md of that run, copied unchanged.
 |---|---|---|---|---|---|---|---|
 | Whole circuit at typical: residual offset after the calibration transient | at most 0.5 | 0.04888 | mV | tt sample 2 | 0.007001 | 0.04888 | met on the schematic |
 | Residual offset at mid-supply after the full calibration transient | at most 0.5 | 0.11214 | mV | slow sample 2 | 0.007001 | 0.11214 | met on the schematic |
-| Enable to unity-gain buffer output within 1 mV of its final value | at most 200 | 132.58 | us | tt sample 2 | 131.34 | 132.58 | met on the schematic |
+| Enable to unity-gain buffer output within 1 mV of its final value | at most 200 | 132.58 | us | tt sample 2 | 132.08 | 132.58 | met on the schematic |
 | Residual offset at mid-supply after the search on DC operating points | at most 0.5 | 0.14022 | mV | slow sample 7 | 0.0042908 | 0.14022 | met on the schematic |
 | Input-referred trim range, the smaller of its two sides | at least 12 | 14.008 | mV | fast sample 8 | 14.008 | 18.988 | met on the schematic |
 | Largest input-referred step between adjacent trim codes | at most 0.35 | 0.30451 | mV | slow sample 12 | 0.22783 | 0.30451 | met on the schematic |
@@ -81,7 +82,8 @@ spec/table.md of that run, copied unchanged.
 | Worst hold slack, slow and fast corners | at least 0 | 0.1289 | ns | tt | 0.1289 | 0.1289 | met |
 | Phase margin, unity-gain buffer, at ff, 3.6 V, -40 C | at least 50 | 67.894 | deg | fast_cold | 67.894 | 67.894 | met on the schematic |
 | ready high while en is up and avdd is absent, before the search that follows avdd | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| avdd rising to ready in the late case, at least one whole search | at least 128 | 146 | us | fast_cold | 146 | 148 | met on the schematic |
+| avdd rising to ready in the late case, at least one whole search | at least 128 | 148 | us | tt | 148 | 148 | met on the schematic |
+| Logic view alone: en to ready at 1 MHz, clk and en from kit buffers, 5 ns largest step | at least 131, at most 132 | 131.5 | us | slow | 131.5 | 131.5 | met on the schematic |
 
 The model's residual offset over 10,000 drawn parts a corner, with decision
 noise, beside the transistor search of the same 20 samples (`python3
@@ -132,15 +134,15 @@ to 11.9 us after en, before the first decision ends at about 34 us (two
 cycles of bias_ok synchroniser, 16 settle cycles and one 16-cycle slot of
 trim_search at 1 MHz). At 1 MHz ready rises 131.5 us after en, and the output
 is within 1 mV of its final value 132.1 to 132.6 us after en at typical
-(sign-off run of commit f58811a, startup bench at every corner, calibration
+(sign-off run of commit 4db4b0b, startup bench at every corner, calibration
 transients on three mismatch samples at tt).
 
 The logic may be powered before the amplifier. While avdd is absent,
 level_down reads bias_ok and cmp low, so a search started by en waits.
 ready then rises once a whole search has run after avdd and ibias are both
 up; in the startup bench, where en rises 200 us before avdd, avdd ramps over
-20 us and ibias is applied after it, that is 146 to 148 us after avdd rises
-(same run).
+20 us and ibias is applied after it, that is 148 us after avdd rises at
+every corner (same run).
 
 | Slot | Cycles | cal | rst | code |
 |---|---|---|---|---|
@@ -181,8 +183,14 @@ with status 1 after printing every figure.
 configuration: report.json with the verdict and every figure, spec/table.md
 with the rows, and each run's deck and log under spec/BENCH/. The pending list
 is printed last. On this 8-core machine `.ci/run`, which is mostly
-`make test`, took 26 min 41 s on a fresh clone of commit f58811a (167 min of
-CPU).
+`make test`, took 34 min 36 s on a fresh clone of commit 4db4b0b (221 min of
+CPU), over the project's budget of 30 minutes; `.ci/run` took 26 min 41 s
+(167 min of CPU) on commit f58811a on an earlier machine of this kind. Each
+bench costs more CPU on this machine: `signoff sim ... startup --corner tt`
+alone on commit 4db4b0b took 232 s of user time, and 268 s with the input
+bridge of the logic view set back to that of f58811a, against 153 s for the
+same bench at commit ef310b9 (note: start-up bench from 0 V). The
+logic_view bench adds 2.1 min of CPU (four corners of about 32 s each).
 
 Other targets, none of them run by CI:
 

@@ -81,8 +81,8 @@ only delays the search. en may also be raised before avdd is on: without avdd
 the shifters read bias_ok and the comparator low, so the logic waits. ready
 then rises once a whole search has run after avdd and ibias are both up, so
 the host watches ready rather than a fixed delay; in the startup bench, where
-avdd ramps over 20 us and ibias is applied after it, that is 146 to 148 us
-after avdd rises (sign-off run of commit f58811a).
+avdd ramps over 20 us and ibias is applied after it, that is 148 us after
+avdd rises at every corner (sign-off run of commit 4db4b0b).
 A half-unit DAC cell, on only during the search, puts
 every decision threshold half a step below the level that its code applies in
 run, so the search rounds to the nearest code and leaves at most half a step
@@ -120,7 +120,7 @@ Notes for integration:
 
 Every row of the sign-off with its limit, worst figure and where it was
 found, from spec/table.md of `signoff run signoff/dactrimopamp.toml -j 8` in
-`.ci/run` on a fresh clone of commit f58811a. Limits are the specification's.
+`.ci/run` on a fresh clone of commit 4db4b0b. Limits are the specification's.
 In every bench input_stage and summing_stage are simulated from their
 extracted layouts (capacitance only, fingers merged) and every other block
 from its schematic, so signoff reads each analog row as "on the schematic";
@@ -134,7 +134,7 @@ the other analog rows run each corner without mismatch.
 |---|---|---|---|---|---|---|
 | Residual offset after the calibration transient, tt (whole circuit at typical) | at most 0.5 | 0.049 | mV | tt sample 2 | 0.007 to 0.049 | schematic, 2 blocks extracted |
 | Residual offset after the calibration transient | at most 0.5 | 0.112 | mV | slow sample 2 | 0.007 to 0.112 | schematic, 2 blocks extracted |
-| Enable to buffer output within 1 mV of its final value | at most 200 | 132.6 | us | tt sample 2 | 131.3 to 132.6 | schematic, 2 blocks extracted |
+| Enable to buffer output within 1 mV of its final value | at most 200 | 132.6 | us | tt sample 2 | 132.1 to 132.6 | schematic, 2 blocks extracted |
 | Residual offset after the search on DC operating points | at most 0.5 | 0.140 | mV | slow sample 7 | 0.004 to 0.140 | schematic, 2 blocks extracted |
 | Trim range, the smaller of its two sides, input referred | at least 12 | 14.01 | mV | fast sample 8 | 14.01 to 18.99 | schematic, 2 blocks extracted |
 | Largest step between adjacent trim codes, input referred | at most 0.35 | 0.305 | mV | slow sample 12 | 0.228 to 0.305 | schematic, 2 blocks extracted |
@@ -152,7 +152,8 @@ the other analog rows run each corner without mismatch.
 | DAC reference within 1 % of its current, supplies from 0 V, from en | at most 30 | 11.8 | us | fast | 6.5 to 11.8 | schematic, 2 blocks extracted |
 | Phase margin of the DAC reference loop | at least 45 | 58.2 | deg | fast | 58.2 to 71.9 | schematic, 2 blocks extracted |
 | ready high with en up and avdd absent (project row) | at most 0 | 0 | | | 0 at every corner | schematic, 2 blocks extracted |
-| avdd rising to ready with en already up (project row) | at least 128 | 146 | us | fast_cold | 146 to 148 | schematic, 2 blocks extracted |
+| avdd rising to ready with en already up (project row) | at least 128 | 148 | us | | 148 at every corner | schematic, 2 blocks extracted |
+| Logic view alone, en to ready at 1 MHz, clk and en from kit buffers, 5 ns largest step (project row) | 131 to 132 | 131.5 | us | | 131.5 at every corner | logic view in ngspice |
 | Trim code of the noiseless model against the transistor search | at most 1 | 0 | codes | | 0 on every sample | model against the schematic |
 | Failed checks of the self-checking search testbench | 0 | 0 | | | 243,061 checks | RTL in Icarus |
 | Outputs left unknown after reset | 0 | 0 | | | 4,547 checks | RTL in Icarus |
