@@ -16,9 +16,11 @@ xclk clk clk_a dvdd vss sg13g2_buf_1
 ven en_a 0 pwl(0 0 {ten} 0 {ten+2n} {dvdd})
 xen en en_a dvdd vss sg13g2_buf_1
 
-* comparator low, bias up from the start
-vcmp cmp 0 0
-vbias bias_ok 0 {dvdd}
+* comparator low, bias up from the start, also from kit buffers
+vcmp cmp_a 0 0
+xcmp cmp cmp_a dvdd vss sg13g2_buf_1
+vbias bias_a 0 {dvdd}
+xbias bias_ok bias_a dvdd vss sg13g2_buf_1
 
 * loads
 cready ready 0 20f

@@ -185,11 +185,12 @@ with the rows, and each run's deck and log under spec/BENCH/. The pending list
 is printed last. On this 8-core machine `.ci/run`, which is mostly
 `make test`, took 34 min 36 s on a fresh clone of commit 4db4b0b (221 min of
 CPU), over the project's budget of 30 minutes; `.ci/run` took 26 min 41 s
-(167 min of CPU) on commit f58811a in an earlier run. Each bench now costs
-more CPU: `signoff sim ... startup --corner tt` alone on commit 4db4b0b took
-232 s of user time, and 268 s with the input bridge of the logic view set
-back to that of f58811a, against 153 s for the same bench at commit ef310b9
-(note: start-up bench from 0 V). The logic_view bench adds 2.1 min of CPU
+(167 min of CPU) on commit f58811a in an earlier run. Of the benches, only
+the startup bench was timed alone against an earlier record: `signoff sim
+... startup --corner tt` on commit 4db4b0b took 232 s of user time, and
+268 s with the input bridge of the logic view set back to that of f58811a,
+against 153 s for the same bench at commit ef310b9 (note: start-up bench
+from 0 V). The logic_view bench adds 2.1 min of CPU
 (four corners of about 32 s each). The overrun stands in signoff/pending.
 
 Other targets, none of them run by CI:
